@@ -3,6 +3,7 @@ linearity: shaper peak for nine charges from 0 to 36,000 electrons
 .param charge=36000
 .param arrival=20u
 .param step={charge*1.602177e-19/200f}
+.param ptrim=1
 .include cells/channel.spice
 .include benches/fixture.spice
 
@@ -11,7 +12,8 @@ xrefs iref vth vtp vdd tester_refs vth_level={vdd}
 xidle inj inj_b vdd idle_injection
 vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
-xch anode iref vth vtp vbl shaper_out hit inj inj_b vdd 0 channel_analog
+xtrim ptrim0 ptrim1 trim_pins
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

@@ -6,6 +6,7 @@ noise: equivalent noise charge at the shaper output
 * noise generators: 1 MOhm held at 27 C gives 4kTR = 1.657e-14 V2/Hz
 .param generator_psd=1.657e-14
 .param leak_gain={sqrt(2*1.602177e-19*ileak/generator_psd)}
+.param ptrim=1
 .include cells/channel.spice
 .include benches/fixture.spice
 
@@ -14,7 +15,8 @@ xrefs iref vth vtp vdd tester_refs vth_level={vdd}
 xidle inj inj_b vdd idle_injection
 vdrive drive 0 dc 0 ac 1 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
-xch anode iref vth vtp vbl shaper_out hit inj inj_b vdd 0 channel_analog
+xtrim ptrim0 ptrim1 trim_pins
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

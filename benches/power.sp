@@ -1,5 +1,6 @@
 power: idle supply power of the channel
 .param ileak=0.4p
+.param ptrim=1
 .include cells/channel.spice
 .include benches/fixture.spice
 
@@ -7,7 +8,8 @@ vdd vdd 0 {vdd}
 xrefs iref vth vtp vdd tester_refs vth_level={vdd}
 xidle inj inj_b vdd idle_injection
 xdet anode 0 detector
-xch anode iref vth vtp vbl shaper_out hit inj inj_b vdd 0 channel_analog
+xtrim ptrim0 ptrim1 trim_pins
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

@@ -6,6 +6,7 @@ testpulse: injected against detector charge, 36,000 electrons each
 .param detector_on=1
 .param inject_on=0
 .param vtp_level=0.5
+.param ptrim=1
 .include cells/channel.spice
 .include cells/sequencer_cosim.spice
 .include benches/fixture.spice
@@ -19,7 +20,8 @@ xdet anode drive detector
 vinject ninject 0 pwl(0 0 13.6u 0 13.605u {vdd*inject_on} {arrival} {vdd*inject_on} {arrival+5n} 0)
 rinject ninject inject 1k
 xdrv inject inj inj_b vdd 0 injection_driver
-xch anode iref vth vtp vbl shaper_out hit inj inj_b vdd 0 channel_analog
+xtrim ptrim0 ptrim1 trim_pins
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

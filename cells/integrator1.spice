@@ -1,6 +1,6 @@
 * Shaper integrator 1: CR into C1 || R1, output falls from vref
 
-.subckt integrator1 vcr out vref vbp vbn vdd vss
+.subckt integrator1 vcr out vref ptrim0 ptrim1 vbp vbn vdd vss
 
 * Rcr, vcr to the virtual ground
 xrcr1 vcr rcr1 vss sky130_fd_pr__res_high_po w=0.35 l=97 $ 8 x 97.5 k = 780 k, Rcr x 611 fF = 0.475 us

@@ -1,6 +1,6 @@
 * Shaper integrator 2: R3 into C2 || R4, output rises from vref
 
-.subckt integrator2 in out vref vbp vbn vdd vss
+.subckt integrator2 in out vref ptrim0 ptrim1 vbp vbn vdd vss
 
 * R3, from the same 57.2 k unit as R4 so that R4/R3 = 25/7 tracks
 xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=56.5 $ 7 units, 400 k
