@@ -19,7 +19,11 @@ xsdn  nstart vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xskick vbp nstart vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CSA sink bias from iref, filtered
-xird  iref iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ 1/46 of the folding sink
+xird  iref iref nird vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ one finger of the folding sink
+xrird1 nird nird1 vss sky130_fd_pr__res_high_po w=0.35 l=32                                            $ 4 x 32.8 k, 46 times the sink's degeneration
+xrird2 nird1 nird2 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xrird3 nird2 nird3 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xrird4 nird3 vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 * The mirror multiplies the diode's noise power by 46, so the line is filtered
 * at 5 kHz, well below the shaper band. A larger resistor also makes less noise there.
 xrfn  iref vbn_csa vss sky130_fd_pr__res_high_po w=0.35 l=2577                                         $ 2.4 MOhm
@@ -29,20 +33,27 @@ xcfn3 vss vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.
 xcfn4 vss vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * CSA load bias, filtered
-xnp1  npl vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnp1  npl vbn_csa nnp1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ 1 uA, degenerated like the diode
+xrnp1 nnp1 nnp2 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xrnp2 nnp2 nnp3 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xrnp3 nnp3 nnp4 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xrnp4 nnp4 vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 xpld  npl npl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58                  $ 1/6 of the CSA load
 xrfp  npl vbp_csa vss sky130_fd_pr__res_high_po w=0.35 l=2577                                         $ 2.4 MOhm
 xcfp1 vdd vbp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6             $ 2 x 3.3 pF, the load mirror gains only 6
 xcfp2 vdd vbp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * cascode bias, 0.3 V across the folding sink
-xpbc  vbc vbp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbc  vbc nbc vss sky130_fd_pr__res_high_po w=0.35 l=322                                               $ 300 kOhm at 1 uA
+xpbc  nbcr vbp_csa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbc  nbcr nbc vss sky130_fd_pr__res_high_po w=0.35 l=376                                              $ 350 kOhm at 1 uA, room for the sink's degeneration
 xnbc  nbc nbc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ cascode density
-xcbc  vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6              $ 3.3 pF
+xrfc  nbcr vbc vss sky130_fd_pr__res_high_po w=0.35 l=2577                                            $ 2.4 MOhm, filtered like vbn_csa
+xcbc1 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6                 $ 2 x 3.3 pF
+xcbc2 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * vref, replica of the CSA input at its current density
-xnrf  nrf vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ 4 uA
+xnrf  nrf vbn_csa nnrf vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9       $ 4 uA, four diode fingers
+xrnrf nnrf vss vss sky130_fd_pr__res_high_po w=0.35 l=32                                             $ a quarter of the diode's degeneration
 xprf  nrf nrf vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2             $ 1/10 of the input device
 xrfr  nrf vref vss sky130_fd_pr__res_high_po w=0.35 l=2577                                         $ 2.4 MOhm, vref is the shaper's reference input
 xcfr1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6                $ 4 x 3.3 pF

@@ -4,7 +4,9 @@
 
 * folded-cascode amplifier
 xin   nfold anode vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9  $ 12 um2, Cgs near Cdet/3, Vsg 0.78 V at ff_hot to 1.02 V at ss_cold
-xsink nfold vbn vss vss sky130_fd_pr__nfet_01v8 w=23 l=2 nf=4 ad=3.33 as=5 pd=1.16 ps=13.2        $ 46 uA, long and deep in inversion for low gm
+xsink nfold vbn nsink vss sky130_fd_pr__nfet_01v8 w=92 l=2 nf=46 ad=13.3 as=14.0 pd=40 ps=42     $ 46 uA, 46 fingers of the bias diode for a true x46, 184 um2 for flicker
+xrs1  nsink nrs vss sky130_fd_pr__res_high_po w=1.41 l=5                                        $ 2 x 1.43 k, 0.13 V: the sink's noise current falls to about that of 2.9 kOhm
+xrs2  nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 xcas  namp vbc nfold vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ 6 uA, moderate inversion keeps the folding pole high
 xload namp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.7      $ 6 uA, long for output resistance, Vsd,sat near 0.15 V
 xlink namp vcsa vss sky130_fd_pr__res_high_po w=2.85 l=0.5                                        $ 200 ohm, where the stability testbench opens the loop
