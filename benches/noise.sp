@@ -37,6 +37,8 @@ vchk_m chk_dm chk_d 0
 hchk chk_out 0 vchk_m 1
 
 .options itl1=2000
+.include benches/trim_search.spice
+
 .control
 op
 let source_level = v(xch.vcsa)
@@ -62,10 +64,12 @@ let reset_gain = sqrt(shortfall/1.657e-14)
 alter greset gain = $&reset_gain
 echo "reset_added_gain = $&reset_gain"
 
-noise v(shaper_out) vdrive dec 20 1k 100meg
+* one point per summary, so the integrated plot also holds each device's share
+noise v(shaper_out) vdrive dec 20 1k 100meg 1
 let output_rms = onoise_total
 set output_rms_value = $&output_rms
 echo "output_noise_v = $output_rms_value"
+print all > noise_parts.txt
 
 tran 5n 30u 0 5n
 meas tran base avg v(shaper_out) from=15u to=20u
@@ -73,5 +77,6 @@ meas tran top max v(shaper_out) from=20u to=30u
 let gain = (top-base)/10000
 let enc = $output_rms_value/gain
 echo "enc_e = $&enc"
+echo "gain_v_per_e = $&gain" >> noise_parts.txt
 .endc
 .end

@@ -17,6 +17,8 @@ xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_
 cload shaper_out 0 1p
 chit hit 0 2f
 
+.include benches/trim_search.spice
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -29,6 +29,8 @@ chit hit 0 2f
 xcinj cinj_top 0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 vcinj cinj_top 0 dc 0 ac 1
 
+.include benches/trim_search.spice
+
 .control
 set wr_singlescale
 set wr_vecnames

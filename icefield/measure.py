@@ -177,3 +177,76 @@ def enc_electrons(output_rms, gain_per_electron):
     if output_rms < 0 or gain_per_electron <= 0:
         raise MeasurementError("noise must be non-negative and gain positive")
     return output_rms / gain_per_electron
+
+
+NOISE_GROUPS = [
+    ("detector", r"^(rleak|xdet\.)"),
+    ("reset_shortfall", r"^rreset$"),
+    ("reset", r"^xch\.xcsa\.(xrst|xrpz\d+)\."),
+    ("input", r"^xch\.xcsa\.xin\."),
+    ("sink", r"^xch\.xcsa\.(xsink|xrs\d+)\."),
+    ("amplifier", r"^xch\.xcsa\."),
+    ("shaper_resistors", r"^xch\.(xint1\.(xrcr|xr1)|xint2\.(xr3|xr4))[a-z0-9]*\."),
+    ("ota", r"^xch\.xint[12]\."),
+    ("bias", r"^xch\.xbias\."),
+    ("discriminator", r"^xch\.xdisc\."),
+    ("bench", r""),
+]
+
+
+def read_print_all(path):
+    """name = value lines, as ngspice's 'print all > file' writes them; # lines are notes."""
+    values = {}
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasurementError(f"{path}: no values")
+    for line in lines:
+        name, equals, text = line.partition("=")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: unparsed line {line!r}") from None
+        if not equals or not name.strip() or not math.isfinite(value):
+            raise MeasurementError(f"{path}: unparsed line {line!r}")
+        values[name.strip()] = value
+    return values
+
+
+def noise_shares(values, gain_per_electron, groups=NOISE_GROUPS):
+    """ENC of each group of devices, from the integrated noise of each device.
+
+    ngspice names a device's total onoise_total.m.PATH.MODEL or
+    onoise_total_r.PATH, and its parts (.id, .1overf, _thermal) by extending
+    that name, so a name that extends another is a part and is left out.
+    """
+    import re
+
+    if "onoise_total" not in values:
+        raise MeasurementError("no onoise_total")
+    if not (math.isfinite(gain_per_electron) and gain_per_electron > 0):
+        raise MeasurementError("gain must be positive")
+    devices = {}
+    for key, value in values.items():
+        if key.startswith("onoise_total") and key != "onoise_total":
+            devices[key[len("onoise_total") + 1:]] = value
+    totals = [name for name in devices
+              if not any(name != other and name.startswith(other) and name[len(other)] in "._"
+                         for other in devices)]
+    if not totals:
+        raise MeasurementError("no device shares in the noise summary")
+
+    power = dict.fromkeys((group for group, _ in groups), 0.0)
+    for name in totals:
+        path = name[2:] if name[:2] in ("m.", "r.") else name
+        for group, pattern in groups:
+            if re.search(pattern, path):
+                power[group] += devices[name] ** 2
+                break
+    total = math.sqrt(sum(power.values()))
+    if abs(total - values["onoise_total"]) > 0.01 * values["onoise_total"]:
+        raise MeasurementError(f"device shares add to {total:.4g} V, not onoise_total {values['onoise_total']:.4g} V")
+    return {group: math.sqrt(share) / gain_per_electron for group, share in power.items()}

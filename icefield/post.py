@@ -67,6 +67,14 @@ def testpulse_figures(folder):
     }
 
 
+def noise_figures(folder):
+    values = measure.read_print_all(os.path.join(folder, "noise_parts.txt"))
+    if "gain_v_per_e" not in values:
+        raise measure.MeasurementError("noise_parts.txt holds no gain_v_per_e")
+    shares = measure.noise_shares(values, values["gain_v_per_e"])
+    return {f"enc_{group}_e": share for group, share in shares.items()}
+
+
 def startup_figures(folder):
     bias_node = "v(xch.xbias.ngm)"
     names = [NODE, bias_node]
@@ -128,6 +136,7 @@ def system_figures(folder):
 
 
 FIGURES = {
+    "noise": noise_figures,
     "pulse": pulse_figures,
     "linearity": linearity_figures,
     "testpulse": testpulse_figures,

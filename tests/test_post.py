@@ -48,3 +48,35 @@ def test_main_prints_figures(tmp_path, capsys):
     assert post.main(["pulse", "--folder", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert any(line.startswith("peaking_us = 0.95") for line in lines)
+
+
+def test_noise_figures_from_case():
+    figures = post.noise_figures(CASES)
+    # gain 10 uV per electron: 3e-4 V is 30 e-, and the parts are not counted again
+    assert figures["enc_input_e"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["enc_sink_e"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["enc_detector_e"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["enc_shaper_resistors_e"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["enc_ota_e"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["enc_bias_e"] == 0.0
+
+
+def test_noise_figures_need_the_gain(tmp_path):
+    lines = [line for line in (CASES / "noise_parts.txt").read_text().splitlines()
+             if not line.startswith("gain_v_per_e")]
+    (tmp_path / "noise_parts.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["noise", "--folder", str(tmp_path)]) == 1
+
+
+def test_noise_figures_fail_on_a_lost_device(tmp_path):
+    lines = [line for line in (CASES / "noise_parts.txt").read_text().splitlines()
+             if "xsink" not in line]
+    (tmp_path / "noise_parts.txt").write_text("\n".join(lines) + "\n")
+    assert post.main(["noise", "--folder", str(tmp_path)]) == 1
+
+
+def test_noise_figures_fail_on_a_garbled_line(tmp_path):
+    text = (CASES / "noise_parts.txt").read_text() + "onoise_total.m.xch.xbias.xgma = nan-ish\n"
+    (tmp_path / "noise_parts.txt").write_text(text)
+    assert post.main(["noise", "--folder", str(tmp_path)]) == 1
+    assert post.main(["noise", "--folder", str(tmp_path / "missing")]) == 1

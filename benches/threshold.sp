@@ -1,0 +1,66 @@
+threshold: discriminator threshold in electrons, baseline and comparator parts
+.param ileak=0.4p
+.param charge=10000
+.param arrival=20u
+.param step={charge*1.602177e-19/200f}
+.param ptrim=1
+.param vth_level=1.2
+.include cells/channel.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+iiref vdd iref 1u
+ciref iref 0 2p
+vvth nvth 0 {vth_level}
+rvth nvth vth 10k
+vvtp nvtp 0 0
+rvtp nvtp vtp 1k
+xidle inj inj_b vdd idle_injection
+vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
+xdet anode drive detector
+xtrim ptrim0 ptrim1 trim_pins
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+cload shaper_out 0 1p
+chit hit 0 2f
+
+.include benches/trim_search.spice
+
+.control
+* baseline against vbl
+op
+let baseline = v(shaper_out) - v(vbl)
+let half_supply = v(vdd)/2
+let sweep_high = v(shaper_out) + 0.012
+let sweep_low = v(shaper_out) - 0.012
+set input_level = "$&v(shaper_out)"
+set baseline_v = "$&baseline"
+set half_supply_v = "$&half_supply"
+
+* comparator trip, vth falling past the input as a rising pulse would cross it
+* A coarse sweep finds the trip, and a fine one resolves it to 0.1 mV (8 e-).
+* The fine sweep starts 4 mV above, outside the hysteresis, so that its first
+* point can only find hit low.
+dc vvth $&sweep_high $&sweep_low -1m
+meas dc vth_coarse when v(hit)=$half_supply_v rise=1
+let fine_high = vth_coarse + 4m
+let fine_low = vth_coarse - 0.6m
+dc vvth $&fine_high $&fine_low -0.1m
+meas dc vth_trip when v(hit)=$half_supply_v rise=1
+
+* a threshold 0.1 V above vbl, referred to the input with the chosen code's gain
+let gain = $trim_best_amplitude_v/10000
+let comparator = $input_level - vth_trip
+let threshold = (0.1 - $baseline_v + comparator)/gain
+let baseline_e = $baseline_v/gain
+let comparator_e = comparator/gain
+let baseline_mv = $baseline_v*1e3
+let comparator_mv = comparator*1e3
+let gain_uv = gain*1e6
+echo "gain_uv_per_e = $&gain_uv"
+echo "baseline_mv = $&baseline_mv"
+echo "comparator_mv = $&comparator_mv"
+echo "baseline_e = $&baseline_e"
+echo "comparator_e = $&comparator_e"
+echo "threshold_e = $&threshold"
+.endc
+.end
