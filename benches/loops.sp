@@ -31,28 +31,41 @@ foreach index 1 2 3
   set loop = $loop_names[$index]
   set near = $near_nodes[$index]
   set far = $far_nodes[$index]
+  set worst = 180
 
-  alter i{$loop}v acmag=1
-  ac dec 40 1 1g
-  alter i{$loop}v acmag=0
-  let link = real(v($far)[0] - v($near)[0])
-  let vx = v($far)/link
-  let ix = -((v($near) - v($far))/link + 1)/link
-  set voltage_plot = "$curplot"
+  * every trim code, since the tester may choose any of them
+  foreach code 0 1 2 3
+    alterparam ptrim = $code
+    reset
+    alter i{$loop}v acmag=1
+    ac dec 40 1 1g
+    alter i{$loop}v acmag=0
+    let link = real(v($far)[0] - v($near)[0])
+    let vx = v($far)/link
+    let ix = -((v($near) - v($far))/link + 1)/link
+    set voltage_plot = "$curplot"
 
-  alter i{$loop}i acmag=1
-  ac dec 40 1 1g
-  alter i{$loop}i acmag=0
-  let link = {$voltage_plot}.link
-  let d = 2*({$voltage_plot}.ix*v($far) + {$voltage_plot}.vx*(v($near) - v($far))/link) + {$voltage_plot}.vx - (v($near) - v($far))/link
-  let gain = abs(-1/(1 - 1/d))
-  let phase = 180/pi*cph(-1/(1 - 1/d))
-  meas ac crossover when gain=1 fall=1
-  meas ac crossing_phase find phase at=crossover
-  let margin = 180 + crossing_phase
-  let crossover_mhz = crossover/1e6
-  echo "{$loop}_pm_deg = $&margin"
-  echo "{$loop}_crossover_mhz = $&crossover_mhz"
+    alter i{$loop}i acmag=1
+    ac dec 40 1 1g
+    alter i{$loop}i acmag=0
+    let link = {$voltage_plot}.link
+    let d = 2*({$voltage_plot}.ix*v($far) + {$voltage_plot}.vx*(v($near) - v($far))/link) + {$voltage_plot}.vx - (v($near) - v($far))/link
+    let gain = abs(-1/(1 - 1/d))
+    let phase = 180/pi*cph(-1/(1 - 1/d))
+    meas ac crossover when gain=1 fall=1
+    meas ac crossing_phase find phase at=crossover
+    let margin = 180 + crossing_phase
+    if margin < $worst
+      set worst = $&margin
+      let crossover_mhz = crossover/1e6
+      set worst_crossover = $&crossover_mhz
+      set worst_code = $code
+    end
+  end
+
+  echo "{$loop}_pm_deg = $worst"
+  echo "{$loop}_crossover_mhz = $worst_crossover"
+  echo "{$loop}_worst_code = $worst_code"
 end
 .endc
 .end
