@@ -19,9 +19,10 @@ system: rtl
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 	$(PYTHON) -m icefield.plots system build/signoff/channel.sim.system/spec/system/tt build/plots/system_tt.png
 
-# outside CI: the injection at 36,000 electrons at ss, 0 C, 1.62 V with res and cap low
+# outside CI: each block's shortest testbench at the four crossings
+CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low
 crossings: rtl
-	$(SIGNOFF) sim benches/crossings.toml testpulse --corner ss_cold_low_rc --samples 0
+	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
 
 # exactly what CI runs: the tests, signoff whole, then the open items
 test: rtl
