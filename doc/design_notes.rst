@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of the channel was built, with
-its cause and the fix that went in. Figures are schematic figures from
-``signoff sim`` runs of the named testbench at tt unless a corner is given.
+Each entry is a failure met while the channel was built, with its cause and
+the fix that went in. Figures are schematic figures from ``signoff sim`` runs
+of the named testbench at tt unless a corner is given.
 
 Charge-sensitive amplifier and bias
 -----------------------------------
@@ -53,6 +53,32 @@ Bias current disturbed by the other blocks' start-up
   The constant-gm current had settled after 10 us, but a kick on vbn and vbp
   when the integrators left the rail moved it by 2.1 % at 60 us. The lines
   now carry 0.8 pF each and the bias settles in 9.6 us.
+
+Folding sink as noisy as the input device
+  The noise testbench's per-device shares put the folding sink at 21.5 of
+  the 55.9 electrons, 17.9 of them flicker, against 12.1 for the input
+  device. The sink's gm (0.53 mS) was close to the input device's (0.66 mS),
+  and the 0.3 V across it left no room for degeneration, because its own
+  Vdsat took 0.18 V. The sink is now 46 fingers of 2 um by 2 um (184 um2)
+  in moderate inversion with 2.86 kOhm of res_high_po in its source, and
+  the cascode bias is 50 mV higher to make room for the resistor's 0.13 V.
+  The sink and its resistors now give 8.0 electrons, and the ENC is 50.4
+  electrons before the shaper's repair.
+
+Folding current 13 to 33 % high
+  The sink was a 46 times copy of a 0.5 um wide diode, and the narrow
+  diode's higher threshold put 52 uA into the sink at tt and 61 uA at
+  ss_cold instead of 46. The diode is now one 2 um finger of the sink, and
+  every copy of vbn_csa has a source resistor scaled to its current, so
+  the sink carries 44.8 to 45.3 uA at tt, ss_cold and ff_hot (``csa_op``
+  development run of the amplifier's operating point).
+
+Bias lines
+  With the sink degenerated, its gate line reaches the input divided by the
+  same factor, so the vbn_csa filter resistor and the iref diode fell from
+  7.9 and 7.1 to 3.3 and 1.4 electrons. The cascode bias was only held by
+  3.3 pF and its diode gave 7.7 electrons. It now has a 2.4 MOhm, 6.6 pF
+  filter like vbn_csa and gives under 1 electron.
 
 Shaper
 ------
@@ -104,6 +130,25 @@ $ROOT only in decks
   signoff replaces $ROOT in a testbench deck and not in a cell file, so the
   d_cosim model line that names build/sequencer.vvp is in each deck that uses
   the sequencer.
+
+Testbenches
+-----------
+
+Trim search as a script
+  ngspice runs a command file found on its sourcepath as a script, but it
+  also loads that file as a new, empty circuit, so the transients that
+  followed ran on nothing. The search is a ``.control`` block in
+  benches/trim_search.spice that each shape testbench includes ahead of its
+  own block, and its results pass to that block in ``set`` variables,
+  because vectors made with ``let`` stay in the plot of the analysis that
+  made them.
+
+Threshold sweep inside the hysteresis
+  The first threshold testbench swept vth over 60 mV in 0.5 mV steps and took
+  30 s a sample. Its fine sweep, started just above the coarse trip, began
+  inside the 3 mV hysteresis, where hit may start high and the rising trip
+  is never seen. The testbench now sweeps 24 mV in 1 mV steps, then from
+  4 mV above the coarse trip in 0.1 mV steps, and takes 16 s.
 
 Measurements
 ------------
