@@ -2,7 +2,7 @@
 
 .subckt integrator2 in out vref ptrim0 ptrim1 vbp vbn vdd vss
 
-* R3, from the same 57.2 k unit as R4 so that R4/R3 = 25/7 tracks
+* R3, from the same 57.2 k unit as R4 so that R4/R3 = 3 tracks
 xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=56.5 $ 7 units, 400 k
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr3c r3b r3c vss sky130_fd_pr__res_high_po w=0.35 l=56.5
@@ -11,9 +11,17 @@ xr3e r3d r3e vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr3f r3e r3f vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr3g r3f vg vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 
-* C2 || R4
-xc2 vg out sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75 $ 333 fF, R4 C2 = 0.475 us
-xr4a vg r4a vss sky130_fd_pr__res_high_po w=0.35 l=56.5 $ 25 units, 1.43 M
+* C2 || R4, trim units switched at the virtual ground
+* Each ptrim bit adds units of 0.12 of C2 at code 1, as in integrator1.
+xc2 vg drive sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ 268 fF, code 0
+xct0 ctrim0 drive sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13 $ 37 fF, 0.12 of C2 at code 1
+xct1a ctrim1 drive sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13
+xct1b ctrim1 drive sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13
+xswc0n ctrim0 ptrim0 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ transmission gate, vref spans 0.61 to 1.18 V
+xswc0p ctrim0 ptrim0_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xswc1n ctrim1 ptrim1 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xswc1p ctrim1 ptrim1_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xr4a vg r4a vss sky130_fd_pr__res_high_po w=0.35 l=56.5 $ 21 units, 1.2 M, R4 C2 = 0.37 us at code 1
 xr4b r4a r4b vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr4c r4b r4c vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr4d r4c r4d vss sky130_fd_pr__res_high_po w=0.35 l=56.5
@@ -33,11 +41,13 @@ xr4q r4p r4q vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr4r r4q r4r vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr4s r4r r4s vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr4t r4s r4t vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4u r4t r4u vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4v r4u r4v vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4w r4v r4w vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4x r4w r4x vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4y r4x out vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+xr4u r4t drive vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+
+* ptrim complements
+xinv0n ptrim0_b ptrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static load
+xinv0p ptrim0_b ptrim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinv1n ptrim1_b ptrim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1p ptrim1_b ptrim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Loop probe link
 * The loops testbench opens the loop here by injecting current across the
@@ -45,18 +55,26 @@ xr4y r4x out vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xlink vg inn vss sky130_fd_pr__res_high_po w=2.85 l=0.5 $ 200 ohm, noise negligible
 
 * OTA2 input stage
-xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 uA
-xinn diode inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ near weak inversion, Vsg 0.48 V at tt
-xinp first vref tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmd diode diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for flicker, lvt to match the xcs Vgs
-xmm first diode vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 uA, keeps 0.24 V across it at every corner
+xinn diode inn tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ standard Vt, 40 um2 for matching, short for a Vsg 0.25 V below the CSA's
+xinp first vref tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+xmd diode diode diode_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt, so the drop below still fits under the xcs Vgs
+xmm first diode first_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xrsd diode_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 46 k, 0.14 V: cuts the loads' gm and flicker, diode level with first
+xrsm first_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45
 
 * Output stage
-xcs out first vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA
-xsrc out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 uA into 1 pF
+xcs drive first vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA, same density as OTA1's so the offsets cancel
+xsrc drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 uA
 
 * Miller compensation
-xrz first comp vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 31 k, zero into the left half plane
-xcc comp out sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 660 fF, trades loop bandwidth for output noise
+xrz first comp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21 k, zero near the output pole
+xcc comp drive sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF, 3.5 MHz loop
+
+* Output filter
+* The loop is closed at drive, and out follows through 100 k into the 1 pF
+* load. The 1.6 MHz pole cuts the noise of OTA2 and R3 above the band, and
+* OTA2 never charges the load faster than that resistor lets it.
+xriso drive out vss sky130_fd_pr__res_high_po w=0.35 l=99.5 $ 100 k
 
 .ends integrator2
