@@ -13,8 +13,9 @@ xrcrg rcrf rcrg vss sky130_fd_pr__res_high_po w=0.35 l=65.4
 xrcrh rcrg vg vss sky130_fd_pr__res_high_po w=0.35 l=65.4
 
 * Trim
-* Each ptrim bit adds units of 0.12 of the code 1 capacitance to vcr and to C1,
-* so codes 0 to 3 scale both time constants by 0.88, 1.00, 1.12 and 1.24.
+* ptrim0 switches one unit and ptrim1 two, each 0.12 of the code 1 capacitance
+* on vcr and in C1, so codes 0 to 3 scale both time constants by 0.88, 1.00,
+* 1.12 and 1.24.
 
 * vcr units, returned to vss
 * They return to vss rather than vref: vref is a filtered node and OTA1's
@@ -71,7 +72,7 @@ xinn diode inn tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=2
 xinp first vref tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmd diode diode diode_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt, so the drop below still fits under the xcs Vgs
 xmm first diode first_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrsd diode_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 46 k, 0.14 V: cuts the loads' gm and flicker, diode level with first
+xrsd diode_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 46 k drops 0.14 V, cutting the loads' gm and flicker and setting diode level with first
 xrsm first_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45
 
 * Output stage
@@ -79,7 +80,7 @@ xcs out first vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xsrc out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 uA, light load
 
 * Miller compensation
-xrz first comp vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 61 k, zero near the output pole, 84 degrees or more
+xrz first comp vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 61 k, zero near the output pole, 80 degrees or more
 xcc comp out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 400 fF
 
 .ends integrator1

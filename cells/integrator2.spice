@@ -12,7 +12,7 @@ xr3f r3e r3f vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 xr3g r3f vg vss sky130_fd_pr__res_high_po w=0.35 l=56.5
 
 * C2 || R4, trim units switched at the virtual ground
-* Each ptrim bit adds units of 0.12 of C2 at code 1, as in integrator1.
+* ptrim0 switches one unit and ptrim1 two, each 0.12 of C2 at code 1.
 xc2 vg drive sky130_fd_pr__cap_mim_m3_1 w=11.43 l=11.43 $ 268 fF, code 0
 xct0 ctrim0 drive sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13 $ 37 fF, 0.12 of C2 at code 1
 xct1a ctrim1 drive sky130_fd_pr__cap_mim_m3_1 w=4.13 l=4.13
@@ -62,11 +62,11 @@ xinn diode inn tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=2
 xinp first vref tail tail sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmd diode diode diode_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ lvt, so the drop below still fits under the xcs Vgs
 xmm first diode first_src vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrsd diode_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 46 k, 0.14 V: cuts the loads' gm and flicker, diode level with first
+xrsd diode_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45 $ 46 k drops 0.14 V, cutting the loads' gm and flicker and setting diode level with first
 xrsm first_src vss vss sky130_fd_pr__res_high_po w=0.35 l=45
 
 * Output stage
-xcs drive first vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA, same density as OTA1's so the offsets cancel
+xcs drive first vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 uA, same density as OTA1's, so their systematic offsets largely cancel at out
 xsrc drive vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 uA
 
 * Miller compensation
