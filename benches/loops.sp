@@ -54,7 +54,11 @@ foreach index 1 2 3
     let phase = 180/pi*cph(-1/(1 - 1/d))
     meas ac crossover when gain=1 fall=1
     meas ac crossing_phase find phase at=crossover
+    * a phase that wrapped past -180 degrees must not read as a large margin
     let margin = 180 + crossing_phase
+    if margin > 180
+      let margin = margin - 360
+    end
     if margin < $worst
       set worst = $&margin
       let crossover_mhz = crossover/1e6
