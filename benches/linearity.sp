@@ -23,13 +23,14 @@ chit hit 0 2f
 set wr_singlescale
 set wr_vecnames
 save v(shaper_out) v(xch.vcsa) v(vdd)
-let index = 0
+set index = 0
 foreach charge 0 4500 9000 13500 18000 22500 27000 31500 36000
   alterparam charge = $charge
   reset
   tran 5n 30u 0 5n
-  wrdata linearity_{$&index}.dat v(shaper_out)
-  let index = index + 1
+  wrdata linearity_{$index}.dat v(shaper_out)
+  let next = $index + 1
+  set index = $&next
 end
 meas tran vcsa_max max v(xch.vcsa) from=19u to=30u
 meas tran shaper_max max v(shaper_out) from=19u to=30u
