@@ -117,3 +117,117 @@ column.
 Cases that were raised and not shown as faults are left to the design: the
 discriminator pair's common mode at ss_cold, the shaper baseline moving between
 0.4 and 20 pA, and the offsets against the 250 electron threshold stretch.
+
+Second round, after the first cut
+---------------------------------
+
+The first cut was measured on its schematic, and the plan was changed in its
+noise, offset, hit-capture, drawn-core and CPU-time parts. The changed plan
+was read again in the same way. The figures in the last column are schematic
+figures from ``signoff run signoff/channel.toml`` on the repaired channel,
+before the core was drawn, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Moving gain into INT1 (C1 halved, R1 doubled) makes R1 a 3.3 mm line of
+       0.35 um res_high_po with about 0.45 pF of its own capacitance. The
+       distributed line raises the gain by a quarter and takes INT1 and
+       shaper_out out of range at ss_cold.
+     - major
+     - No gain split. The noise repair is the folding sink, the bias filters
+       and the OTAs, and every resistor stays built of units, so the
+       testbenches see their distributed capacitance.
+     - noise.enc_e with its shares (43.2 e- at tt and 20 pA, of which the
+       shaper resistors 32.0), and the linearity headroom at every corner
+       (shaper_out at least 0.39 V below vdd at 36,000 electrons).
+   * - 12
+     - With the core drawn, every testbench simulates its extraction, so a
+       planted slip in cells/csa_core.spice alone leaves the extracted copies
+       and Cf unchanged and escapes the rows.
+     - major
+     - A slip inside the core patches the schematic and the layout script
+       alike, so LVS still matches and the row catches it. The model fault
+       goes in a block that stays schematic.
+     - The pole-zero fault (copies' gates on vcsa in both files) on the plain
+       undershoot row. The model fault is not built yet (signoff/pending).
+   * - 13
+     - A clear of the hit capture flop on the edge that drops the plate loses
+       a fast hit, and a pixel whose baseline sits above the threshold counts
+       nothing. The clear's recovery is a second crossing.
+     - major
+     - Clear two cycles before the plate falls, count on the synchronised
+       capture or level, and time clk and hit as asynchronous groups.
+     - Not built yet: the sequencer's bench and flow stand in
+       signoff/pending with the short-hit risk.
+   * - 14
+     - The CPU estimate had not been recounted after the first cut. Every
+       shape testbench now adds a trim search of four transients.
+     - minor
+     - Recounted at 12 to 18 minutes. The threshold testbench takes its parts
+       from an operating point and a DC sweep of vth after its search, and
+       faults aim at short rows.
+     - The CI wall time recorded in the README at each landing.
+   * - 15
+     - The first cut's noise table named sources that added to 52.6 e-
+       against 55.9, leaving 18.9 e- unnamed.
+     - minor
+     - The noise testbench prints the ENC share of each group of devices
+       (detector, reset and its shortfall, input device, folding sink, rest of
+       the amplifier, shaper resistors, OTAs, bias, discriminator), and the
+       shares must add to the total within 1 %.
+     - noise.enc_e and its enc_*_e shares, with the grouping tested in
+       tests/test_post.py.
+
+Measured at the review of the first cut
+---------------------------------------
+
+These came from simulating the first cut, not from the plan. The last column
+gives the same figure on the repaired schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 30 26
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - ENC 55.9 e- at tt and 20 pA, of which the folding sink 21.5 (1/f
+       17.9), the input device only 12.1, and the bias lines 12.6.
+     - major
+     - The sink is 46 fingers of the bias diode with 2.86 kOhm in its
+       source, every copy of vbn_csa is degenerated alike, the cascode bias
+       is filtered, and the OTAs have standard-Vt pairs and degenerated
+       mirror loads.
+     - noise.enc_e: 43.2 e- at tt (sink 8.5, input 12.8, OTAs 12.8, bias
+       10.0). The bias share now comes mostly from the constant-gm core
+       through the discriminator's input pair.
+   * - Shaper baseline 19.4 mV rms against vbl over 20 samples at tt
+       (1,640 e-), from lvt pairs of 20 um2.
+     - major
+     - Standard-Vt PMOS pairs of 40 um2 in both OTAs, degenerated mirror
+       loads, and a discriminator pair of 180 um2.
+     - threshold.threshold_e over 30 samples: 570 e- rms, of which the
+       baseline 568 (7.0 mV) and the comparator 73 (0.9 mV). The 250 e-
+       stretch stays unmet, and its cause is the baseline.
+   * - Untrimmed peaking 1.358 us at ss_cold.
+     - blocker
+     - ptrim units on vcr, C1 and C2, and the code search in every shape
+       testbench.
+     - pulse.peaking_us at the chosen code: 0.99 to 1.16 us over the three
+       corners.
+   * - No undershoot at any corner, and the tail stays 0.01 to 0.05 % above
+       the baseline from 10 to 25 us after the peak.
+     - none
+     - None. The tail is the reset's non-linear return of the charge, well
+       inside the 3 % row and below the noise.
+     - pulse.undershoot_pct at every corner, and over 20 samples at tt (at
+       most 0.51 %).
