@@ -227,7 +227,7 @@ gives the same figure on the repaired schematic.
    * - No undershoot at any corner, and the tail stays 0.01 to 0.05 % above
        the baseline from 10 to 25 us after the peak.
      - none
-     - None. The tail is the reset's non-linear return of the charge, well
-       inside the 3 % row and below the noise.
+     - None. At 0.05 % of a 20,000 electron pulse the tail is 10 e-, far
+       inside the 3 % row and below the noise. Its cause was not traced.
      - pulse.undershoot_pct at every corner, and over 20 samples at tt (at
        most 0.51 %).
