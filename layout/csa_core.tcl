@@ -103,13 +103,7 @@ for {set r 0} {$r < 7} {incr r} {
         set dummy [expr {$r == 0 || $r == 6 || $c == 0 || $c == 6}]
         if {$dummy} {
             place csa_core_dummy $x $y
-            if {$c == 3 && $r == 6} {
-                # the anode passes here, so the drain pad is joined to the next dummy instead
-                rect m1 [expr {$x - $pad_out}] [expr {$y + $pad_bottom}] [expr {$x + 4.51}] [expr {$y + 0.755}]
-                rect m1 [expr {$x + $pad_in}] [expr {$y + $pad_bottom}] [expr {$x + $col_pitch - $pad_in}] [expr {$y + $pad_top}]
-            } else {
-                rect m1 [expr {$x - $pad_out}] [expr {$y + $pad_bottom}] [expr {$x + $pad_out}] [expr {$y + 0.755}]
-            }
+            rect m1 [expr {$x - $pad_out}] [expr {$y + $pad_bottom}] [expr {$x + $pad_out}] [expr {$y + 0.755}]
         } else {
             place csa_core_reset $x $y
             via via1 [expr {$x + $gate_x}] [expr {$y + $strip_y}]
@@ -162,8 +156,17 @@ for {set c 1} {$c < 6} {incr c} {
 rect nwell $array_left [expr {$tap_y - 0.6}] $array_right [expr {6 * $row_pitch + 1.3}]
 tap n [expr {$array_left + 0.5}] [expr {$array_right - 0.5}] $tap_y
 
-# feedback array: Cf at the centre of 25 MIM units
-set mim_x0 46.12
+# anode: from the reset drain over the copies above it, then out between two dummies
+set anode [expr {3.5 * $col_pitch}]
+set anode_pad_y [expr {3 * $row_pitch + ($pad_bottom + $pad_top) / 2}]
+set anode_jog [expr {5 * $row_pitch + 1.0}]
+via via1 [expr {3 * $col_pitch + $pad_out - 0.2}] $anode_pad_y
+strap m2 $anode_pad_y [expr {3 * $col_pitch + $anode_x - 0.2}] [expr {3 * $col_pitch + $pad_out}]
+rect m2 [expr {3 * $col_pitch + $anode_x - 0.2}] [expr {$anode_pad_y - 0.2}] [expr {3 * $col_pitch + $anode_x + 0.2}] [expr {$anode_jog + 0.2}]
+strap m2 $anode_jog [expr {3 * $col_pitch + $anode_x - 0.2}] [expr {$anode + 0.2}]
+
+# feedback array: Cf at the centre of 25 MIM units, the anode's channel left of Cf
+set mim_x0 [expr {$anode - 10.88}]
 set mim_y0 26.9
 set mim_dx 7.5
 set mim_dy 5.39
@@ -211,13 +214,9 @@ rect m2 [expr {$vcsa_track - 0.2}] [expr {6 * $row_pitch}] [expr {$vcsa_track + 
 via via2 $vcsa_track $vcsa_y
 rect m3 $vcsa_track [expr {$vcsa_y - 0.3}] [expr {[mx 0] - 2.5}] [expr {$vcsa_y + 0.3}]
 
-# anode: up from the reset drain through the array, the neck and the channel to Cf
-set anode [expr {3 * $col_pitch + $anode_x}]
+# anode up through the neck and the channel to Cf
 set cf_y [my 2]
-set anode_pad_y [expr {3 * $row_pitch + ($pad_bottom + $pad_top) / 2}]
-via via1 [expr {3 * $col_pitch + $pad_out - 0.2}] $anode_pad_y
-strap m2 $anode_pad_y [expr {$anode - 0.2}] [expr {3 * $col_pitch + $pad_out}]
-rect m2 [expr {$anode - 0.2}] [expr {$anode_pad_y - 0.2}] [expr {$anode + 0.2}] [expr {$cf_y + 0.5}]
+rect m2 [expr {$anode - 0.2}] [expr {$anode_jog - 0.2}] [expr {$anode + 0.2}] [expr {$cf_y + 0.5}]
 
 # the metal3 landing keeps 1.34 um from Cf and from its neighbour (capm.11)
 via via2 $anode [expr {$cf_y - 0.4}]
