@@ -3,10 +3,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
+CONFIGS := signoff/channel.toml signoff/csa_core.toml
 
 .PHONY: all rtl system crossings test pytest signoff pending generated clean
 
-all: rtl
+all: rtl layout
+
+include layout/layout.mk
 
 rtl: build/sequencer.vvp
 
@@ -15,28 +18,28 @@ build/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # main job: the whole channel with the sequencer at tt, and its plot
-system: rtl
+system: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 	$(PYTHON) -m icefield.plots system build/signoff/channel.sim.system/spec/system/tt build/plots/system_tt.png
 
 # outside CI: each block's shortest testbench at the four crossings
 CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low
-crossings: rtl
+crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
 
-# exactly what CI runs: the tests, signoff whole, then the open items
-test: rtl
+# exactly what CI runs: the tests, signoff whole on each configuration, then the open items
+test: rtl layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) -s pending; \
 	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
+signoff: rtl layout
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"

@@ -8,9 +8,9 @@ xint1 vcr int1_out vbl ptrim0 ptrim1 vbp vbn vdd vss integrator1
 xint2 int1_out shaper_out vbl ptrim0 ptrim1 vbp vbn vdd vss integrator2
 xdisc shaper_out vth hit vbp vbn vdd vss discriminator
 
-* estimated wire loads
-cw_anode anode vss 10f
-cw_vcsa  vcsa vss 15f
+* estimated wire loads between the blocks
+* The drawn core brings its own, and its anode's bump pad is counted in the
+* detector's 200 fF.
 cw_vcr   vcr vss 10f
 cw_int1  int1_out vss 10f
 cw_shout shaper_out vss 15f

@@ -182,9 +182,6 @@ def enc_electrons(output_rms, gain_per_electron):
 NOISE_GROUPS = [
     ("detector", r"^(rleak|xdet\.)"),
     ("reset_shortfall", r"^rreset$"),
-    ("reset", r"^xch\.xcsa\.(xrst|xrpz\d+)\."),
-    ("input", r"^xch\.xcsa\.xin\."),
-    ("sink", r"^xch\.xcsa\.(xsink|xrs\d+)\."),
     ("amplifier", r"^xch\.xcsa\."),
     ("shaper_resistors", r"^xch\.(xint1\.(xrcr|xr1)|xint2\.(xr3|xr4))[a-z0-9]*\."),
     ("ota", r"^xch\.xint[12]\."),
@@ -192,6 +189,50 @@ NOISE_GROUPS = [
     ("discriminator", r"^xch\.xdisc\."),
     ("bench", r""),
 ]
+CORE_GROUPS = ("input", "sink", "reset")
+
+
+def core_device_group(model, width, length):
+    """Group of a charge-amplifier device by its kind and size, which survive extraction."""
+    if model.endswith("pfet_01v8") and length < 1:
+        return "input"
+    if model.endswith("pfet_01v8") and length >= 10:
+        return "reset"
+    if model.endswith("nfet_01v8") and length == 2:
+        return "sink"
+    if model.endswith("res_high_po_1p41") or (model.endswith("res_high_po") and width == 1.41):
+        return "sink"
+    return "amplifier"
+
+
+def core_groups(netlist, prefix="xch.xcsa"):
+    """Noise group of each device of the csa_core subcircuit in a netlist's text."""
+    groups, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "csa_core"
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].startswith("x"):
+            continue
+        models = [word for word in words if word.startswith("sky130_fd_pr__")]
+        sizes = dict(word.split("=", 1) for word in words if word.startswith(("w=", "l=")))
+        if len(models) != 1:
+            raise MeasurementError(f"csa_core device without one kit model: {line.strip()}")
+        try:
+            width = float(sizes.get("w", "nan"))
+            length = float(sizes.get("l", "nan"))
+        except ValueError:
+            raise MeasurementError(f"unparsed size: {line.strip()}") from None
+        groups[f"{prefix}.{words[0]}"] = core_device_group(models[0], width, length)
+    if not groups:
+        raise MeasurementError("no csa_core subcircuit in the netlist")
+    return groups
 
 
 def read_print_all(path):
@@ -216,12 +257,13 @@ def read_print_all(path):
     return values
 
 
-def noise_shares(values, gain_per_electron, groups=NOISE_GROUPS):
+def noise_shares(values, gain_per_electron, devices_by_path=None, groups=NOISE_GROUPS):
     """ENC of each group of devices, from the integrated noise of each device.
 
     ngspice names a device's total onoise_total.m.PATH.MODEL or
     onoise_total_r.PATH, and its parts (.id, .1overf, _thermal) by extending
     that name, so a name that extends another is a part and is left out.
+    devices_by_path gives the group of an instance path, ahead of the patterns.
     """
     import re
 
@@ -239,9 +281,14 @@ def noise_shares(values, gain_per_electron, groups=NOISE_GROUPS):
     if not totals:
         raise MeasurementError("no device shares in the noise summary")
 
-    power = dict.fromkeys((group for group, _ in groups), 0.0)
+    devices_by_path = devices_by_path or {}
+    power = dict.fromkeys(list(CORE_GROUPS) + [group for group, _ in groups], 0.0)
     for name in totals:
         path = name[2:] if name[:2] in ("m.", "r.") else name
+        instance = ".".join(path.split(".")[:3])
+        if instance in devices_by_path:
+            power[devices_by_path[instance]] += devices[name] ** 2
+            continue
         for group, pattern in groups:
             if re.search(pattern, path):
                 power[group] += devices[name] ** 2

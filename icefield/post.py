@@ -71,7 +71,13 @@ def noise_figures(folder):
     values = measure.read_print_all(os.path.join(folder, "noise_parts.txt"))
     if "gain_v_per_e" not in values:
         raise measure.MeasurementError("noise_parts.txt holds no gain_v_per_e")
-    shares = measure.noise_shares(values, values["gain_v_per_e"])
+    # the drawn core's devices are renumbered by extraction, so they are told by kind and size
+    try:
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            netlist = handle.read()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read the run's cells.spice: {error}") from error
+    shares = measure.noise_shares(values, values["gain_v_per_e"], measure.core_groups(netlist))
     return {f"enc_{group}_e": share for group, share in shares.items()}
 
 

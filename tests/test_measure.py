@@ -213,3 +213,35 @@ def test_read_wrdata_rejects_garbled(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(tmp_path / "none.dat", ["time"])
+
+
+# charge-amplifier devices grouped by kind and size
+
+def test_core_groups_by_kind_and_size():
+    netlist = "\n".join([
+        "* extracted",
+        ".subckt csa_core anode vcsa vgr vdd vss",
+        "X0 nfold vbn nsink vss sky130_fd_pr__nfet_01v8 ad=0.29 w=2 l=2",
+        "X1 vcr vgr vcsa vcsa sky130_fd_pr__pfet_01v8 w=1 l=15",
+        "X2 nfold anode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.25",
+        "X3 namp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4",
+        "X4 net1 nsink vss sky130_fd_pr__res_high_po_1p41 l=5",
+        "X5 vcsa namp vss sky130_fd_pr__res_high_po_2p85 l=0.5",
+        "X6 vcr vcsa sky130_fd_pr__cap_mim_m3_1 l=3.39 w=3.39",
+        ".ends",
+        ".subckt bias a b",
+        "X0 a b vss vss sky130_fd_pr__pfet_01v8 w=6 l=0.25",
+        ".ends",
+    ])
+    assert measure.core_groups(netlist) == {
+        "xch.xcsa.x0": "sink", "xch.xcsa.x1": "reset", "xch.xcsa.x2": "input",
+        "xch.xcsa.x3": "amplifier", "xch.xcsa.x4": "sink", "xch.xcsa.x5": "amplifier",
+        "xch.xcsa.x6": "amplifier",
+    }
+
+
+def test_core_groups_fail_without_the_core():
+    with pytest.raises(MeasurementError):
+        measure.core_groups(".subckt bias a b\nX0 a b vss vss sky130_fd_pr__pfet_01v8 w=6 l=0.25\n.ends\n")
+    with pytest.raises(MeasurementError):
+        measure.core_groups(".subckt csa_core a b\nX0 a b vss vss sky130_fd_pr__pfet_01v8 w=six l=0.25\n.ends\n")
