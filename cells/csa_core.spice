@@ -9,7 +9,7 @@ xrs1  nsink nrs vss sky130_fd_pr__res_high_po w=1.41 l=5                        
 xrs2  nrs vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 xcas  namp vbc nfold vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58        $ 6 uA, moderate inversion keeps the folding pole high
 xload namp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.7      $ 6 uA, long for output resistance, Vsd,sat near 0.15 V
-xlink namp vcsa vss sky130_fd_pr__res_high_po w=2.85 l=0.5                                        $ 200 ohm, where the stability testbench opens the loop
+xlink namp vcsa vss sky130_fd_pr__res_high_po w=2.85 l=0.51                                       $ 200 ohm, where the stability testbench opens the loop; 0.51 so the drawn body keeps 0.35 um
 
 * feedback
 xcf   anode vcsa sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39                                         $ 25.06 fF

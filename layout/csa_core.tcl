@@ -6,7 +6,7 @@ set sink_w 92;    set sink_l 2;  set sink_nf 46;  set sink_rows 4
 set degen_w 1.41; set degen_l 5; set degen_units 2
 set cas_w 3;      set cas_l 0.5
 set load_w 24;    set load_l 4;  set load_nf 4
-set link_w 2.85;  set link_l 0.5
+set link_w 2.85;  set link_l 0.51
 
 proc device {name type overrides} {
     load $name
