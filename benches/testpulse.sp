@@ -25,7 +25,9 @@ xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_
 cload shaper_out 0 1p
 chit hit 0 2f
 
-* a lone injection capacitor, to read its value at this corner
+* a lone injection capacitor, to read the kit model's value at this corner
+* The drawn one adds the edge capacitance that extraction finds between its
+* plates, which the post script takes from the run's netlist.
 xcinj cinj_top 0 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 vcinj cinj_top 0 dc 0 ac 1
 
@@ -38,7 +40,9 @@ save v(shaper_out) v(xch.vcsa) i(vcinj)
 ac lin 1 1meg 1meg
 let cinj = mag(i(vcinj))/(2*pi*1e6)
 set cinj_value = $&cinj
-echo "cinj_ff = $&cinj"
+let cinj_ff = cinj*1e15
+echo "cinj_ff = $&cinj_ff"
+echo "cinj_f = $cinj_value" > testpulse_levels.txt
 
 tran 5n 30u 0 5n
 wrdata detector.dat v(shaper_out)
@@ -46,6 +50,7 @@ wrdata detector.dat v(shaper_out)
 let vtp_value = 36000*1.602177e-19/$cinj_value
 set vtp_text = $&vtp_value
 echo "vtp_v = $vtp_text"
+echo "vtp_v = $vtp_text" >> testpulse_levels.txt
 alterparam detector_on = 0
 alterparam inject_on = 1
 alterparam vtp_level = $vtp_text

@@ -297,3 +297,52 @@ def noise_shares(values, gain_per_electron, devices_by_path=None, groups=NOISE_G
     if abs(total - values["onoise_total"]) > 0.01 * values["onoise_total"]:
         raise MeasurementError(f"device shares add to {total:.4g} V, not onoise_total {values['onoise_total']:.4g} V")
     return {group: math.sqrt(share) / gain_per_electron for group, share in power.items()}
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+
+
+def spice_number(text):
+    text = text.lower()
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    if text and text[-1] in SPICE_SCALE:
+        try:
+            return float(text[:-1]) * SPICE_SCALE[text[-1]]
+        except ValueError:
+            pass
+    raise MeasurementError(f"unparsed number {text!r}")
+
+
+def injection_edge_capacitance(netlist):
+    """Capacitance that a netlist's csa_core adds between the anode and the
+    bottom plate of its injection MIM, beside the MIM itself.
+
+    The injection MIM is the one whose top plate is on the anode and whose
+    bottom plate is not vcsa (that is Cf).
+    """
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "csa_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            lines.append(words)
+    if not lines:
+        raise MeasurementError("no csa_core subcircuit in the netlist")
+    plates = [words[2] for words in lines
+              if any(word.endswith("cap_mim_m3_1") for word in words) and words[1] == "anode"
+              and words[2] != "vcsa"]
+    if len(plates) != 1:
+        raise MeasurementError(f"expected one injection MIM on the anode, found {len(plates)}")
+    edge = 0.0
+    for words in lines:
+        if words[0].startswith("c") and len(words) >= 4 and {words[1], words[2]} == {"anode", plates[0]}:
+            edge += spice_number(words[3])
+    return edge

@@ -10,6 +10,8 @@ ARRIVAL = 20e-6
 BASE_FROM = 19e-6
 NODE = "v(shaper_out)"
 LINEARITY_CHARGES = [4500 * step for step in range(9)]
+TESTPULSE_ELECTRONS = 36000
+ELECTRON = 1.602177e-19
 SYSTEM_PULSES = 4
 SYSTEM_COUNT_BITS = 10
 
@@ -55,15 +57,32 @@ def linearity_figures(folder):
     }
 
 
+def run_netlist(folder):
+    try:
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            return handle.read()
+    except OSError as error:
+        raise measure.MeasurementError(f"cannot read the run's cells.spice: {error}") from error
+
+
 def testpulse_figures(folder):
-    # Both runs deliver 36,000 electrons: the injection's step is set from the
-    # capacitor's value at the corner.
+    # The injected charge is the drawn capacitor's value times the step: the kit
+    # model's value at the corner, which the deck measured on a lone cell, plus
+    # the edge capacitance that the run's netlist puts between its plates.
+    levels = measure.read_print_all(os.path.join(folder, "testpulse_levels.txt"))
+    for name in ("cinj_f", "vtp_v"):
+        if name not in levels:
+            raise measure.MeasurementError(f"testpulse_levels.txt holds no {name}")
+    edge = measure.injection_edge_capacitance(run_netlist(folder))
+    injected_electrons = (levels["cinj_f"] + edge) * levels["vtp_v"] / ELECTRON
     detector = shaper_pulse(os.path.join(folder, "detector.dat"))["peak"]
     injected = shaper_pulse(os.path.join(folder, "injected.dat"))["peak"]
     return {
+        "cinj_edge_ff": edge * 1e15,
+        "injected_electrons": injected_electrons,
         "detector_peak_mv": detector * 1e3,
         "injected_peak_mv": injected * 1e3,
-        "gain_error_pct": abs(injected / detector - 1.0) * 100.0,
+        "gain_error_pct": abs((injected / injected_electrons) / (detector / TESTPULSE_ELECTRONS) - 1.0) * 100.0,
     }
 
 
@@ -72,12 +91,7 @@ def noise_figures(folder):
     if "gain_v_per_e" not in values:
         raise measure.MeasurementError("noise_parts.txt holds no gain_v_per_e")
     # the drawn core's devices are renumbered by extraction, so they are told by kind and size
-    try:
-        with open(os.path.join(folder, "cells.spice")) as handle:
-            netlist = handle.read()
-    except OSError as error:
-        raise measure.MeasurementError(f"cannot read the run's cells.spice: {error}") from error
-    shares = measure.noise_shares(values, values["gain_v_per_e"], measure.core_groups(netlist))
+    shares = measure.noise_shares(values, values["gain_v_per_e"], measure.core_groups(run_netlist(folder)))
     return {f"enc_{group}_e": share for group, share in shares.items()}
 
 

@@ -245,3 +245,11 @@ def test_core_groups_fail_without_the_core():
         measure.core_groups(".subckt bias a b\nX0 a b vss vss sky130_fd_pr__pfet_01v8 w=6 l=0.25\n.ends\n")
     with pytest.raises(MeasurementError):
         measure.core_groups(".subckt csa_core a b\nX0 a b vss vss sky130_fd_pr__pfet_01v8 w=six l=0.25\n.ends\n")
+
+
+def test_injection_edge_needs_exactly_one_injection_mim():
+    netlist = ".subckt csa_core anode vcsa\nX1 anode vcsa sky130_fd_pr__cap_mim_m3_1 l=3.39 w=3.39\n.ends\n"
+    with pytest.raises(MeasurementError):
+        measure.injection_edge_capacitance(netlist)
+    with pytest.raises(MeasurementError):
+        measure.injection_edge_capacitance(netlist.replace(".ends", "X2 anode ninj sky130_fd_pr__cap_mim_m3_1\nCw1 anode ninj 5q\n.ends"))

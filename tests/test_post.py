@@ -80,3 +80,27 @@ def test_noise_figures_fail_on_a_garbled_line(tmp_path):
     (tmp_path / "noise_parts.txt").write_text(text)
     assert post.main(["noise", "--folder", str(tmp_path)]) == 1
     assert post.main(["noise", "--folder", str(tmp_path / "missing")]) == 1
+
+
+def test_testpulse_counts_the_drawn_edge():
+    figures = post.testpulse_figures(CASES / "testpulse")
+    assert figures["cinj_edge_ff"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["injected_electrons"] == pytest.approx(12.8e-15 * 0.48 / 1.602177e-19, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_testpulse_catches_swapped_runs(tmp_path):
+    for name in ("testpulse_levels.txt", "cells.spice"):
+        shutil.copy(CASES / "testpulse" / name, tmp_path / name)
+    shutil.copy(CASES / "testpulse" / "detector.dat", tmp_path / "injected.dat")
+    shutil.copy(CASES / "testpulse" / "injected.dat", tmp_path / "detector.dat")
+    assert post.testpulse_figures(tmp_path)["gain_error_pct"] > 10
+
+
+def test_testpulse_fails_without_its_levels_or_netlist(tmp_path):
+    for name in ("detector.dat", "injected.dat", "cells.spice"):
+        shutil.copy(CASES / "testpulse" / name, tmp_path / name)
+    assert post.main(["testpulse", "--folder", str(tmp_path)]) == 1
+    shutil.copy(CASES / "testpulse" / "testpulse_levels.txt", tmp_path / "testpulse_levels.txt")
+    (tmp_path / "cells.spice").write_text(".subckt bias a b\n.ends\n")
+    assert post.main(["testpulse", "--folder", str(tmp_path)]) == 1
