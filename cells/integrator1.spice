@@ -3,14 +3,14 @@
 .subckt integrator1 vcr out vref ptrim0 ptrim1 vbp vbn vdd vss
 
 * Rcr, vcr to the virtual ground
-xrcra vcr rcra vss sky130_fd_pr__res_high_po w=0.35 l=65.4 $ 8 x 66 k = 528 k, x 611 fF on vcr = 0.32 us, code 0
-xrcrb rcra rcrb vss sky130_fd_pr__res_high_po w=0.35 l=65.4
-xrcrc rcrb rcrc vss sky130_fd_pr__res_high_po w=0.35 l=65.4
-xrcrd rcrc rcrd vss sky130_fd_pr__res_high_po w=0.35 l=65.4
-xrcre rcrd rcre vss sky130_fd_pr__res_high_po w=0.35 l=65.4
-xrcrf rcre rcrf vss sky130_fd_pr__res_high_po w=0.35 l=65.4
-xrcrg rcrf rcrg vss sky130_fd_pr__res_high_po w=0.35 l=65.4
-xrcrh rcrg vg vss sky130_fd_pr__res_high_po w=0.35 l=65.4
+xrcra vcr rcra vss sky130_fd_pr__res_high_po w=0.35 l=63.4 $ 8 x 64 k = 512 k, x 611 fF on vcr = 0.31 us, code 0
+xrcrb rcra rcrb vss sky130_fd_pr__res_high_po w=0.35 l=63.4
+xrcrc rcrb rcrc vss sky130_fd_pr__res_high_po w=0.35 l=63.4
+xrcrd rcrc rcrd vss sky130_fd_pr__res_high_po w=0.35 l=63.4
+xrcre rcrd rcre vss sky130_fd_pr__res_high_po w=0.35 l=63.4
+xrcrf rcre rcrf vss sky130_fd_pr__res_high_po w=0.35 l=63.4
+xrcrg rcrf rcrg vss sky130_fd_pr__res_high_po w=0.35 l=63.4
+xrcrh rcrg vg vss sky130_fd_pr__res_high_po w=0.35 l=63.4
 
 * Trim
 * ptrim0 switches one unit and ptrim1 two, each 0.12 of the code 1 capacitance
@@ -38,22 +38,22 @@ xswc1n ctrim1 ptrim1 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xswc1p ctrim1 ptrim1_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xswc0d ctrim0 ptrim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle unit at vss, so it cannot follow the output above vdd
 xswc1d ctrim1 ptrim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr1a vg r1a vss sky130_fd_pr__res_high_po w=0.35 l=99.5 $ 16 x 100 k = 1.6 M, R1 C1 = 0.37 us at code 1
-xr1b r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1c r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1d r1c r1d vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1e r1d r1e vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1f r1e r1f vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1g r1f r1g vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1h r1g r1h vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1i r1h r1i vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1j r1i r1j vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1k r1j r1k vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1l r1k r1l vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1m r1l r1m vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1n r1m r1n vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1o r1n r1o vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-xr1p r1o out vss sky130_fd_pr__res_high_po w=0.35 l=99.5
+xr1a vg r1a vss sky130_fd_pr__res_high_po w=0.35 l=96.5 $ 16 x 97 k = 1.55 M, R1 C1 = 0.36 us at code 1
+xr1b r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1c r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1d r1c r1d vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1e r1d r1e vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1f r1e r1f vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1g r1f r1g vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1h r1g r1h vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1i r1h r1i vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1j r1i r1j vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1k r1j r1k vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1l r1k r1l vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1m r1l r1m vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1n r1m r1n vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1o r1n r1o vss sky130_fd_pr__res_high_po w=0.35 l=96.5
+xr1p r1o out vss sky130_fd_pr__res_high_po w=0.35 l=96.5
 
 * ptrim complements
 xinv0n ptrim0_b ptrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static load

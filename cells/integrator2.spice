@@ -3,13 +3,13 @@
 .subckt integrator2 in out vref ptrim0 ptrim1 vbp vbn vdd vss
 
 * R3, from the same 57.2 k unit as R4 so that R4/R3 = 3 tracks
-xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=56.5 $ 7 units, 400 k
-xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr3c r3b r3c vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr3d r3c r3d vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr3e r3d r3e vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr3f r3e r3f vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr3g r3f vg vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=54.8 $ 7 units, 388 k
+xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr3c r3b r3c vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr3d r3c r3d vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr3e r3d r3e vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr3f r3e r3f vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr3g r3f vg vss sky130_fd_pr__res_high_po w=0.35 l=54.8
 
 * C2 || R4, trim units switched at the virtual ground
 * ptrim0 switches one unit and ptrim1 two, each 0.12 of C2 at code 1.
@@ -23,27 +23,27 @@ xswc1n ctrim1 ptrim1 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xswc1p ctrim1 ptrim1_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xswc0d ctrim0 ptrim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle unit at vss, so it cannot follow the output above vdd
 xswc1d ctrim1 ptrim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xr4a vg r4a vss sky130_fd_pr__res_high_po w=0.35 l=56.5 $ 21 units, 1.2 M, R4 C2 = 0.37 us at code 1
-xr4b r4a r4b vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4c r4b r4c vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4d r4c r4d vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4e r4d r4e vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4f r4e r4f vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4g r4f r4g vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4h r4g r4h vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4i r4h r4i vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4j r4i r4j vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4k r4j r4k vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4l r4k r4l vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4m r4l r4m vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4n r4m r4n vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4o r4n r4o vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4p r4o r4p vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4q r4p r4q vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4r r4q r4r vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4s r4r r4s vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4t r4s r4t vss sky130_fd_pr__res_high_po w=0.35 l=56.5
-xr4u r4t drive vss sky130_fd_pr__res_high_po w=0.35 l=56.5
+xr4a vg r4a vss sky130_fd_pr__res_high_po w=0.35 l=54.8 $ 21 units, 1.17 M, R4 C2 = 0.36 us at code 1
+xr4b r4a r4b vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4c r4b r4c vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4d r4c r4d vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4e r4d r4e vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4f r4e r4f vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4g r4f r4g vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4h r4g r4h vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4i r4h r4i vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4j r4i r4j vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4k r4j r4k vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4l r4k r4l vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4m r4l r4m vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4n r4m r4n vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4o r4n r4o vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4p r4o r4p vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4q r4p r4q vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4r r4q r4r vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4s r4r r4s vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4t r4s r4t vss sky130_fd_pr__res_high_po w=0.35 l=54.8
+xr4u r4t drive vss sky130_fd_pr__res_high_po w=0.35 l=54.8
 
 * ptrim complements
 xinv0n ptrim0_b ptrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static load
