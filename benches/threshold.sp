@@ -5,13 +5,15 @@ threshold: discriminator threshold in electrons, baseline and comparator parts
 .param step={charge*1.602177e-19/200f}
 .param ptrim=1
 .param vth_level=1.2
+.param ramp_high=1.2
+.param ramp_low=1.2
 .include cells/channel.spice
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
 iiref vdd iref 1u
 ciref iref 0 2p
-vvth nvth 0 {vth_level}
+vvth nvth 0 dc {vth_level} pwl(0 {ramp_high} 5u {ramp_high} 125u {ramp_low} 245u {ramp_high})
 rvth nvth vth 10k
 vvtp nvtp 0 0
 rvtp nvtp vtp 1k
@@ -37,15 +39,20 @@ set baseline_v = "$&baseline"
 set half_supply_v = "$&half_supply"
 
 * comparator trip, vth falling past the input as a rising pulse would cross it
-* A coarse sweep finds the trip, and a fine one resolves it to 0.1 mV (8 e-).
-* The fine sweep starts 4 mV above, outside the hysteresis, so that its first
-* point can only find hit low.
-dc vvth $&sweep_high $&sweep_low -1m
-meas dc vth_coarse when v(hit)=$half_supply_v rise=1
-let fine_high = vth_coarse + 4m
-let fine_low = vth_coarse - 0.6m
-dc vvth $&fine_high $&fine_low -0.1m
-meas dc vth_trip when v(hit)=$half_supply_v rise=1
+* A DC sweep solves every point afresh and lands on either side of the
+* hysteresis, so vth is ramped instead, with no charge: held 5 us at 12 mV
+* above the input, down to 12 mV below and back at 0.2 mV/us. The rising trip
+* comes from the way down and the falling one from the way back.
+alterparam ramp_high = $&sweep_high
+alterparam ramp_low = $&sweep_low
+alterparam charge = 0
+reset
+save v(hit) v(vth)
+tran 0.2u 245u
+meas tran vth_trip find v(vth) when v(hit)=$half_supply_v rise=1 from=5u
+meas tran vth_fall find v(vth) when v(hit)=$half_supply_v fall=1 from=125u
+let hysteresis_mv = (vth_fall - vth_trip)*1e3
+echo "hysteresis_mv = $&hysteresis_mv"
 
 * a threshold 0.1 V above vbl, referred to the input with the chosen code's gain
 let gain = $trim_best_amplitude_v/10000

@@ -95,6 +95,41 @@ Over-compensation
   came out at 1.15 us. Smaller capacitors with a 31 kOhm nulling resistor gave
   1.03 us with at least 59.7 degrees of phase margin at every corner.
 
+Standard-Vt pair without headroom
+  A pfet_01v8 pair at L = 1 um needs 0.99 V of Vsg at 3 uA, more than the
+  0.92 V between vdd and vref at tt. The pairs are now W = 160 um at the
+  input device's L = 0.25 um (40 um2 each), which sit 0.25 V below the
+  amplifier's Vsg at every corner. Their mirror loads are lvt 16/4 with
+  46 kOhm of source degeneration. The shaper baseline scatters by 6.4 mV
+  sigma over 20 samples at tt (19.4 mV before), and by 7.0 mV over the
+  threshold testbench's 30 samples.
+
+vcr trim units returned to vref
+  vref is a filtered node and also OTA1's non-inverting input, so the vcr
+  units closed a second, positive loop around OTA1. The loops testbench read
+  416 degrees, a wrapped phase, and vbl moved 1.5 mV at 20,000 electrons.
+  The units now switch to vss, another fixed potential, and the loops
+  testbench folds any phase past -180 degrees so that a wrap reads as a
+  failure.
+
+OTA2 slewing into its load
+  With 1 pF of added output capacitance and 1.5 pF of Miller capacitance,
+  OTA2's 4 uA pull-up slewed and the INL reached 14 % at 36,000 electrons.
+  Cc is now 1 pF, and a 100 kOhm res_high_po between OTA2 and shaper_out
+  makes a 1.6 MHz pole with the 1 pF load instead.
+
+Idle trim plates above vdd
+  An idle C2 unit's switch node floated and followed the output to 75 mV
+  above vdd at ff_hot, where the transmission gate's PMOS drain conducts
+  (INL 0.56 %). A small NMOS now holds each idle C1 and C2 unit at vss.
+
+Slow-passive crossing at 1.3016 us
+  On the extracted core, ff at 70 C with res and cap high peaked at
+  1.3016 us at code 0, the shortest (``make crossings``). The extraction adds
+  capacitance to the pole-zero node and about 38 ns to every pulse. Every
+  shaper resistor unit is now 3 % shorter, which keeps the gain, and the
+  crossing peaks at 1.275 us.
+
 Discriminator
 -------------
 
@@ -111,6 +146,61 @@ Offset spread
   The first sizing gave 6 mV of offset sigma in a 30-sample mismatch run,
   because pfet_01v8_lvt matches about half as well as pfet_01v8. A W = 6 um,
   L = 4 um mirror and a 16 um2 pair bring it to 2.4 mV.
+
+Miller load of a large pair
+  A 180 um2 pair with shaper_out on the high-gain side would put its Cgd,
+  multiplied by the stage gain, on shaper_out near threshold (well over
+  1 pF). shaper_out now drives the mirror's diode side and vth the other,
+  so the Miller load falls on vth. A third inverter restores hit's polarity.
+  The cost is a full-scale hit about 110 ns after the crossing instead of
+  36 ns, and vth moves by about 2 mV through its 10 kOhm during a large
+  pulse, so the threshold DAC needs a low output impedance.
+
+Standard-Vt pair out of headroom
+  At 1.5 uA a pfet_01v8 needs 1.07 to 1.24 V of Vsg, and an nfet_01v8 pair
+  would lose 0.12 V of tail headroom at ss_cold, where vbl is 0.61 V. Both
+  pair and mirror stay lvt, and the matching comes from area: the offset is
+  0.82 mV rms over 30 samples of a stand-alone testbench (2.6 mV before).
+
+DC sweep of the comparator under signoff
+  Under signoff every point of a DC sweep of vth is solved afresh, so the
+  sweep does not follow the comparator across its hysteresis. On the new
+  comparator a development sweep took 7 minutes and swapped the trips, and
+  in the threshold testbench a check sweep upward found a hysteresis of
+  0.05 mV instead of 2.5 mV. The comparator's own offset was measured with a
+  slow ramp of vth on the bias cell and the discriminator alone, and the
+  threshold testbench now ramps vth too (see below).
+
+Drawn core
+----------
+
+Link resistor under the poly rule
+  The kit's res_high_po generator takes 0.08 um off each end, so the 200 ohm
+  link at l = 0.5 um was drawn 0.34 um long, under the 0.35 um minimum of
+  Magic's rules (the KLayout deck passed it). xlink is now 0.51 um long in
+  the schematic and the script.
+
+MIM edge capacitance
+  The kit's MIM model is area alone, and Magic's extraction adds each unit's
+  edge, about 2.3 fF on a 3.39 um unit. Every pole-zero unit gains the same,
+  so the cancellation holds (no undershoot), but the extracted core has a
+  7 % lower peak and 46.2 instead of 43.0 electrons of ENC at tt.
+
+Injection capacitor read from a lone cell
+  The testpulse testbench took Cinj from a lone kit cell, and the drawn
+  capacitor carries 0.80 fF more between its plates, so the injection read
+  6.5 % high at tt and up to 8.1 % at the crossings. The post script now adds
+  the edge that the run's netlist holds between the injection MIM's plates.
+
+Feedback array pitch
+  Unrelated metal3 must keep 1.34 um from a MIM plate (capm.11), so the
+  anode's landing beside Cf did not fit. The array's column pitch is 7.5 um.
+
+Analog configuration with no bench row
+  The core's own configuration held only its area row, and signoff asks for
+  a row measured by a testbench. It now also holds the amplifier's phase
+  margin on the extraction, with the other blocks' schematics included as
+  its load and bias.
 
 Sequencer and co-simulation
 ---------------------------
@@ -143,12 +233,16 @@ Trim search as a script
   because vectors made with ``let`` stay in the plot of the analysis that
   made them.
 
-Threshold sweep inside the hysteresis
-  The first threshold testbench swept vth over 60 mV in 0.5 mV steps and took
-  30 s a sample. Its fine sweep, started just above the coarse trip, began
-  inside the 3 mV hysteresis, where hit may start high and the rising trip
-  is never seen. The testbench now sweeps 24 mV in 1 mV steps, then from
-  4 mV above the coarse trip in 0.1 mV steps, and takes 16 s.
+Threshold sweep and the hysteresis
+  The first threshold testbench found the comparator's trip with DC sweeps
+  of vth, a coarse one and a fine one started 4 mV above it. Because each
+  point is solved afresh, the trip it found could sit anywhere in the
+  hysteresis, and in one of 30 samples the coarse trip lay 5.6 mV above the
+  input. The testbench now ramps vth with no charge from 12 mV above the
+  input to 12 mV below and back at 0.2 mV/us, takes the rising trip on the
+  way down, and prints the hysteresis from the way back (1.7 to 3.0 mV over
+  30 samples at tt). A first version of the ramp also caught the testbench's
+  own detector pulse at 20 us, so the charge is set to zero for it.
 
 Measurements
 ------------
