@@ -3,17 +3,17 @@
 icefield-channel is a one-pixel spectroscopic readout channel in SKY130 for a
 hybrid CdTe X-ray imaging spectrometer at 250 um pitch. It reads one anode of a
 Schottky CdTe pixel (200 fF, 0.4 to 20 pA of leakage), turns 0 to 36,000
-electrons into a semi-Gaussian pulse about 1.1 us long, fires a discriminator
+electrons into a semi-Gaussian pulse peaking about 1.05 us after the charge, fires a discriminator
 hit above a threshold, and lets a production tester count hits from charge
 injection without a radioactive source.
 
 ```
                vtp --[sw]--+
                            | Cinj 12 fF
- anode --+-----------------+--[ CSA ]--+-- vcsa --[ 24 Cf || 24 reset copies ]-- vcr --[ INT1 ]--[ INT2 ]-- shaper_out --[ DISC ]-- hit
- Cdet,   |   Cf 25 fF and subthreshold |                                                 CR-RC2, tau 0.475 us        |       vth      |
- ileak   +------- reset PMOS ----------+                                                                          vbl = vref    [ sequencer ]
-                                                                                                                clk rst_n shift sdi sdo start busy
+ anode --+-----------------+--[ CSA ]--+-- vcsa --[ 24 Cf || 24 reset copies ]-- vcr --[ INT1 ]--[ INT2 ]--100k-- shaper_out --[ DISC ]-- hit
+ Cdet,   |   Cf 25 fF and subthreshold |                                                 CR-RC2, tau 0.36 us, ptrim        |       vth      |
+ ileak   +------- reset PMOS ----------+                                                                                vbl = vref    [ sequencer ]
+                                                                                                                      clk rst_n shift sdi sdo start busy
 ```
 
 The charge-sensitive amplifier is a folded cascode with a 48 um PMOS input and
@@ -21,47 +21,77 @@ a 25 fF MIM feedback capacitor. A pfet_01v8 of W = 1 um, L = 15 um in
 subthreshold returns the charge and carries the detector leakage. Pole-zero
 cancellation uses 24 copies of that reset device and 24 copies of Cf, so the
 current into the shaper is 24 times the detector current whatever the leakage
-and temperature. Two capacitively fed-back OTA integrators make the CR-RC2
-shaper, a two-stage comparator makes the hit, and a constant-gm generator
-with start-up biases everything except the amplifier's input branch, which
-iref sets. The test-mode sequencer (rtl/sequencer.sv) runs in ngspice through
-d_cosim and Icarus, behind kit standard cells at every pin.
+and temperature. The folding sink is 46 fingers of its bias diode with
+2.86 kOhm of source degeneration, which keeps its noise below the input
+device's. Two capacitively fed-back OTA integrators with standard-Vt input
+pairs make the CR-RC2 shaper, and a 100 kOhm resistor with the 1 pF load adds
+a fourth pole at 1.6 MHz. A two-stage comparator makes the hit, and a
+constant-gm generator with start-up biases everything except the amplifier's
+input branch, which iref sets. The test-mode sequencer (rtl/sequencer.sv) runs
+in ngspice through d_cosim and Icarus, behind kit standard cells at every pin.
+
+The three shaping time constants are trimmed together by ptrim[1:0], which
+adds capacitance on vcr (switched to vss) and unit capacitors in C1 and C2
+(switched at the virtual grounds): code 0 gives x0.88, 1 x1.00, 2 x1.12 and
+3 x1.24. At test, and in every testbench that depends on the pulse shape, the
+code whose peaking time is nearest 1.05 us is chosen (benches/trim_search.spice
+runs one short transient a code and prints ptrim_code).
+
+The charge amplifier, its reset and copies, Cf and its units and the
+injection capacitor with its switches (csa_core) are drawn by
+layout/csa_core.tcl from the kit's Magic generators: the reset at the centre of
+a 5 x 5 array of its copies on one n-well tied to vcsa, inside a ring of
+dummies, and Cf at the centre of a 5 x 5 array of MIM units. The core is
+129.4 x 57.1 um (7,382 um2). Every testbench simulates its extraction
+(capacitance only), while the other blocks stay schematic.
+
+![csa_core layout](doc/figures/csa_core_layout.png)
 
 ## Results
 
-The figures below are schematic figures (no layout is drawn yet) from the
-`signoff run signoff/channel.toml` that `.ci/run` made on 2026-12-22 in a clean
-clone, with signoff 1.6c and ngspice 45. The tt column is the typical corner
-(1.8 V, 27 C). The last column is the worst over tt, ss_cold (ss, 1.62 V, 0 C,
-res and cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), including
-the 20 fixed-seed mismatch samples where the row has them.
+The figures below come from `make test` (`signoff run` on both
+configurations) run on 2026-12-22 with signoff 1.6c and ngspice 45, on the
+extracted csa_core with the other blocks as schematics. signoff labels these
+rows "met on the schematic" because four blocks have no layout. The tt column
+is the typical corner (1.8 V, 27 C). The next column is the worst over tt,
+ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res
+and cap low), including the fixed-seed mismatch samples where the row has
+them. The first-cut column is the schematic figure of the previous release at
+tt, for comparison.
 
-| Row | Testbench figure | Limit | tt | Worst of the CI corners | Status |
-|---|---|---|---|---|---|
-| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 55.9 | 58.9 (ff_hot) | met |
-| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.028 | 0.099 (ff_hot) | met |
-| Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.114 | 1.358 (ss_cold) | missed at ss_cold, untrimmed |
-| Undershoot, 20,000 e- | pulse.undershoot_pct | at most 3 % | 0.0 | 0.29 (mismatch sample) | met |
-| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.16 | 1.87 (ff_hot) | met |
-| Power at 1.8 V, 27 C | power.total_uw | at most 200 uW | 146.7 | tt only | met |
-| Whole channel, counts | system.count_error | 0 | 0 (4 of 4 above, 0 of 4 below) | 0 | met |
-| CSA phase margin | loops.csa_pm_deg | at least 50 deg | 90.9 | 89.9 (ss_cold) | met |
-| INT1 phase margin | loops.int1_pm_deg | at least 50 deg | 65.6 | 62.4 (ff_hot) | met |
-| INT2 phase margin | loops.int2_pm_deg | at least 50 deg | 72.1 | 67.2 (ff_hot) | met |
-| Bias start-up | startup.bias_settle_us | at most 20 us | 9.6 | 10.8 (ss_cold) | met |
-| Baseline start-up | startup.baseline_settle_us | at most 200 us | 108 | 148 (ss_cold) | met |
-| Model against transistors | model.peak_error_pct | at most 3 % | | | not built |
-| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | | | not built |
-| Sequencer testbench, reset, flow | seq_bench, seq_reset, seq_flow | 0 errors, 0 unknown, 0 violations, no negative slack | | | not built |
+| Row | Testbench figure | Limit | tt | Worst of the CI corners | First cut, tt | Status |
+|---|---|---|---|---|---|---|
+| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 46.2 | 50.9 (ff_hot) | 55.9 | met |
+| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.042 | 0.072 (ff_hot) | 0.028 | met |
+| Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.065 (code 1) | 1.175 (ss_cold, code 0), 1.001 (ff_hot, code 3) | 1.114 | met |
+| Undershoot, 20,000 e- | pulse.undershoot_pct | at most 3 % | 0.0 | 0.21 (one of 20 samples) | 0.0 | met |
+| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.17 | 0.87 (ff_hot) | 0.16 | met |
+| Power at 1.8 V, 27 C | power.total_uw | at most 200 uW | 135.7 | tt only | 146.7 | met |
+| Whole channel, counts | system.count_error | 0 | 0 (4 of 4 above, 0 of 4 below) | 0 | 0 | met |
+| CSA phase margin | loops.csa_pm_deg | at least 50 deg | 87.4 | 86.9 (ss_cold) | 90.9 | met |
+| INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 82.5 | 80.3 (ff_hot) | 65.6 | met |
+| INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.7 | 85.5 (ff_hot) | 72.1 | met |
+| Bias start-up | startup.bias_settle_us | at most 20 us | 9.6 | 10.8 (ss_cold) | 9.6 | met |
+| Baseline start-up | startup.baseline_settle_us | at most 200 us | 116 | 130 (ss_cold) | 108 | met |
+| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 553 (30 samples) | tt only | not built | unmet, printed |
+| Model against transistors | model.peak_error_pct | at most 3 % | | | | not built |
+| Sequencer testbench, reset, flow | seq_bench, seq_reset, seq_flow | 0 errors, 0 unknown, 0 violations, no negative slack | | | | not built |
 
-The run ended in SIGNOFF OPEN: every failing item is on signoff/pending, with
-the parts of the specification that are not built yet. The whole CI run took
-290 s of wall time on 8 cores (signoff itself 4 min 50 s of it, about 20
-minutes of CPU).
+The core's own configuration (signoff/csa_core.toml) ends in SIGNOFF PASS:
+zero DRC errors in Magic's rules and the kit's KLayout deck, an LVS match,
+its area (7,382 um2 against 20,000), the amplifier's phase margin on its
+extraction (86.8 deg at worst, ss_cold) and the planted layout fault caught by
+LVS. The channel's configuration ends in SIGNOFF OPEN with the model and the
+sequencer's rows open, and its planted pole-zero fault (20 copies' gates on
+vcsa, in the schematic and the layout script alike) fails the undershoot row.
+The CI wall time is given below the crossings.
 
-Beside its rows, the linearity testbench reports 0.56 V between vdd and the
-highest vcsa at tt and 0.43 V at ff_hot, and 0.50 V and 0.33 V above the
-highest shaper output. The gain is 11.8 uV per electron at tt.
+Beside its rows, the linearity testbench reports the headroom at 36,000
+electrons: 0.59 V between vdd and the highest vcsa at tt and 0.47 V at ff_hot,
+and 0.50 V and 0.42 V above the highest shaper output. The gain is 11.6 uV per
+electron at tt (11.5 at ss_cold, 10.8 at ff_hot, at each corner's code). The
+extraction adds the MIM units' edge capacitance, which lowers the gain by 7 %
+against the schematic and raises the ENC from 43.0 to 46.2 electrons at tt.
 
 The ENC comes from .noise integrated from 1 kHz to 100 MHz at the shaper
 output, divided by the transient gain, because ngspice devices are silent in
@@ -69,16 +99,56 @@ transient. The detector's shot noise is added as a 2qI noise current. The
 kit's model gives the subthreshold reset only 0.33 of 2qI at 20 pA, so the
 testbench measures a lone reset device at the channel's operating point and
 adds the shortfall at the anode. The 24 copies have the same shortfall towards
-vcr and it is not added (their budgeted share is about 3 electrons). A
-development run integrated from 10 Hz gave 56.3 electrons instead of 55.9 at
-tt.
+vcr and it is not added (their budgeted share is about 3 electrons). The
+testbench also prints each group's share, which add in power to the total:
+
+| Share at 20 pA (e- rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| detector shot noise | 12.9 | 13.2 | 12.8 |
+| reset shortfall, reset and copies | 9.7, 6.7 | 10.5, 6.6 | 9.3, 6.8 |
+| input device | 12.9 | 12.1 | 13.8 |
+| folding sink and its resistors | 8.6 | 7.3 | 10.4 |
+| rest of the amplifier | 6.3 | 5.5 | 8.1 |
+| shaper resistors | 35.0 | 33.5 | 39.0 |
+| OTAs | 14.1 | 13.6 | 15.5 |
+| bias | 10.8 | 10.2 | 12.0 |
+| discriminator | 3.4 | 3.1 | 4.1 |
+
+The bias share comes mostly from the constant-gm core, which reaches
+shaper_out through the discriminator's large input pair behind the 100 kOhm
+output resistor.
+
+The threshold testbench refers a threshold 0.1 V above vbl to the input with
+the gain of the chosen code, takes the baseline against vbl from an operating
+point, and finds the comparator's rising trip with a slow ramp of vth. Over 30
+fixed-seed samples at tt the threshold scatters by 553 e- rms: the baseline by
+529 e- (6.1 mV) and the comparator by 58 e- (0.67 mV). The 250 e- stretch stays
+unmet because of the shaper baseline, which the later cluster's trim DAC is
+planned to take out. The hysteresis is 1.7 to 3.0 mV.
 
 ![shaper_out, hit and the injection switch during the system testbench at tt](doc/figures/system_tt.png)
 
-The plot comes from `make system` (schematic, tt). The first four injections
-are counted against a threshold 40 mV above vbl, and the last four fall below a
-threshold 250 mV above it. Each injection's rising edge gives the negative
-pulse and its falling edge the counted one.
+The plot comes from `make system` (tt) and is the first cut's. The first four
+injections are counted against a threshold 40 mV above vbl, and the last four
+fall below a threshold 250 mV above it. Each injection's rising edge gives the
+negative pulse and its falling edge the counted one.
+
+### Crossings
+
+`make crossings` runs each block's shortest testbench (loops, pulse,
+testpulse, threshold, startup) once at the four crossings, on the extracted
+core. It was run on 2026-12-22 and every row is met there:
+
+| Crossing | Code | Peaking (us) | Test gain error (%) | Lowest vcsa (V) | INT1, INT2 PM (deg) | Baseline start-up (us) | Hysteresis (mV) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 70 C | 1 | 1.049 | 0.16 | 0.68 | 82.1, 86.6 | 107.0 | 2.66 |
+| ff, 1.62 V, 70 C | 0 | 1.036 | 1.09 | 0.68 | 81.6, 86.9 | 122.6 | 2.75 |
+| ff, 1.98 V, 70 C, res and cap high | 0 | 1.275 | 0.66 | 1.08 | 85.2, 88.2 | 168.4 | 2.74 |
+| ss, 1.62 V, 0 C, res and cap low | 3 | 0.917 | 0.06 | 0.51 | 79.6, 86.6 | 67.4 | 2.49 |
+
+The slow-passive crossing first peaked at 1.3016 us, which shortened the
+shaper's resistors by 3 %, and the test pulse first read 5 to 8 % high until
+its charge counted the drawn capacitor's edge (doc/design_notes.rst).
 
 ## Using it
 
@@ -90,13 +160,15 @@ open items stand in signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make system` | The channel's main job: the whole channel with the sequencer acting at tt, then build/plots/system_tt.png of shaper_out, hit and the injection switch |
-| `make test` | Exactly what CI runs: the Python tests, `signoff run signoff/channel.toml` whole, and the pending list |
-| `make crossings` | Outside CI: the 36,000-electron injection at ss, 0 C, 1.62 V with res and cap low |
-| `make generated` | Rewrites the generated files (benches/system.sp, tests/cases/*.dat) from their generators |
+| `make test` | Exactly what CI runs: builds the sequencer and the core's GDS, the Python tests, `signoff run` whole on signoff/channel.toml and signoff/csa_core.toml, and the pending list |
+| `make layout` | build/layout/csa_core.gds from layout/csa_core.tcl (Magic, about 1 s) |
+| `make layout-plot` | doc/figures/csa_core_layout.png from the GDS (KLayout's Python module) |
+| `make crossings` | Outside CI: each block's shortest testbench at the four crossings, on the extracted core |
+| `make generated` | Rewrites the generated files (benches/system.sp and tests/cases) from their generators |
 
-The tools are ngspice 45, Icarus Verilog 13 and Python 3 with numpy,
-matplotlib and pytest. `.ci/run` installs the Python packages and checks that
-the other tools are present.
+The tools are ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout from the
+machine image, and Python 3 with numpy, matplotlib and pytest. `.ci/run`
+installs the Python packages and checks that the other tools are present.
 
 ## Ports
 
@@ -108,7 +180,7 @@ the other tools are present.
 | vth | in | discriminator threshold, absolute volts, set against vbl |
 | vtp | in | test-pulse level, 0 to 0.6 V (Q = Cinj x vtp) |
 | vbl | out | shaper baseline reference |
-| shaper_out | out | semi-Gaussian output into 1 pF |
+| shaper_out | out | semi-Gaussian output into 1 pF, through 100 kOhm |
 | hit | out | discriminator output, through a kit buffer |
 | clk, rst_n | in | 10 MHz tester clock, asynchronous reset (low) |
 | shift, sdi, sdo | in, in, out | 39-bit chain, see below |
@@ -132,9 +204,10 @@ when shift falls.
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and channel.spice, the level above |
+| layout | the Magic script of the drawn core, its make rules and its plot |
 | rtl | the sequencer |
 | benches | ngspice testbenches and their shared fixture |
 | icefield | Python measurements that the testbenches' post scripts run |
-| tests | known-answer tests of the measurements, with their cases |
-| signoff | the configuration, the locked limits and the pending list |
+| tests | known-answer tests of the measurements, with their cases, and the planted faults |
+| signoff | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | doc | design review and design notes |
