@@ -123,9 +123,9 @@ Second round, after the first cut
 
 The first cut was measured on its schematic, and the plan was changed in its
 noise, offset, hit-capture, drawn-core and CPU-time parts. The changed plan
-was read again in the same way. The figures in the last column are schematic
-figures from ``signoff run signoff/channel.toml`` on the repaired channel,
-before the core was drawn, unless another run is named.
+was read again in the same way. The figures in the last column come from the
+``make test`` run that the README names, on the extracted core with the other
+blocks as schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +145,9 @@ before the core was drawn, unless another run is named.
      - No gain split. The noise repair is the folding sink, the bias filters
        and the OTAs, and every resistor stays built of units, so the
        testbenches see their distributed capacitance.
-     - noise.enc_e with its shares (43.2 e- at tt and 20 pA, of which the
-       shaper resistors 32.0), and the linearity headroom at every corner
-       (shaper_out at least 0.39 V below vdd at 36,000 electrons).
+     - noise.enc_e with its shares (46.2 e- at tt and 20 pA, of which the
+       shaper resistors 35.0), and the linearity headroom at every corner
+       (shaper_out at least 0.42 V below vdd at 36,000 electrons).
    * - 12
      - With the core drawn, every testbench simulates its extraction, so a
        planted slip in cells/csa_core.spice alone leaves the extracted copies
@@ -207,27 +207,27 @@ gives the same figure on the repaired schematic.
        source, every copy of vbn_csa is degenerated alike, the cascode bias
        is filtered, and the OTAs have standard-Vt pairs and degenerated
        mirror loads.
-     - noise.enc_e: 43.2 e- at tt (sink 8.5, input 12.8, OTAs 12.8, bias
-       10.0). The bias share now comes mostly from the constant-gm core
+     - noise.enc_e: 46.2 e- at tt (sink 8.6, input 12.9, OTAs 14.1, bias
+       10.8). The bias share now comes mostly from the constant-gm core
        through the discriminator's input pair.
    * - Shaper baseline 19.4 mV rms against vbl over 20 samples at tt
        (1,640 e-), from lvt pairs of 20 um2.
      - major
      - Standard-Vt PMOS pairs of 40 um2 in both OTAs, degenerated mirror
        loads, and a discriminator pair of 180 um2.
-     - threshold.threshold_e over 30 samples: 570 e- rms, of which the
-       baseline 568 (7.0 mV) and the comparator 73 (0.9 mV). The 250 e-
+     - threshold.threshold_e over 30 samples: 553 e- rms, of which the
+       baseline 529 (6.1 mV) and the comparator 58 (0.67 mV). The 250 e-
        stretch stays unmet, and its cause is the baseline.
    * - Untrimmed peaking 1.358 us at ss_cold.
      - blocker
      - ptrim units on vcr, C1 and C2, and the code search in every shape
        testbench.
-     - pulse.peaking_us at the chosen code: 0.99 to 1.16 us over the three
-       corners.
+     - pulse.peaking_us at the chosen code: 1.00 to 1.17 us over the three
+       corners, and 0.92 to 1.28 us at the crossings (``make crossings``).
    * - No undershoot at any corner, and the tail stays 0.01 to 0.05 % above
        the baseline from 10 to 25 us after the peak.
      - none
      - None. At 0.05 % of a 20,000 electron pulse the tail is 10 e-, far
        inside the 3 % row and below the noise. Its cause was not traced.
      - pulse.undershoot_pct at every corner, and over 20 samples at tt (at
-       most 0.51 %).
+       most 0.21 %).
