@@ -27,9 +27,9 @@ column.
        vcr against vref and unit capacitors in C1 and C2. Every shape testbench
        searches the code nearest 1.05 us at its corner. 24 Cf is 24 instances of
        the Cf unit.
-     - pulse.peaking_us at every corner. The trim units and the search are not
-       built yet, so the untrimmed peaking time is printed and the row stands in
-       signoff/pending at the corners it misses.
+     - pulse.peaking_us at every corner at the chosen code, printed as
+       ptrim_code (code 0 at ss_cold, 1 at tt, 3 at ff_hot), and the four
+       crossings in ``make crossings``.
    * - 2
      - A 100 um2 reset leaks 0.37 pA from its drain junction at 70 C, and gmin at
        1e-13 adds 0.08 pA, so at 0.4 pA the reset would have to conduct
@@ -46,7 +46,8 @@ column.
      - Reset and each copy are 15 um2. The planted pole-zero fault must break
        the network outright (copies' gates on the wrong node).
      - pulse.undershoot_pct with 20 fixed-seed mismatch samples at both
-       leakages. The planted fault is not built yet (signoff/pending).
+       leakages, and the planted pole-zero fault, which puts 20 copies' gates
+       on vcsa and fails the undershoot row.
    * - 4
      - The top headroom, Vsg_in - (vcsa - anode) - Q/Cf - 0.15 V, does not
        depend on vdd and is smallest at ff_hot, where Q/Cf reaches 0.274 V.
@@ -106,11 +107,9 @@ column.
        pulse reads low while the detector input is right.
      - major
      - The testpulse testbench injects 36,000 electrons and prints the lowest
-       vcsa. At this crossing the schematic rests vcsa 0.15 V above the anode,
-       so the first edge leaves vcsa at 0.49 V and the gain error is 0.18 %
-       (``make crossings``, schematic). Vsg_in at ss_cold is 1.02 V, just above
-       the 1.00 V ceiling that the case suggests, and the run shows the cascode
-       still in saturation.
+       vcsa. At this crossing the first edge leaves vcsa at 0.51 V and the
+       gain error is 0.06 % (``make crossings``, extracted core). With the
+       folding current now held at 45 uA, Vsg_in at ss_cold is 1.00 V.
      - testpulse at 36,000 electrons at every CI corner, and ``make crossings``
        outside CI for ss, 0 C, 1.62 V with res and cap low.
 
