@@ -24,7 +24,8 @@ column.
        untouched.
      - blocker
      - ptrim[1:0] scales all three poles (x0.88 to x1.24), with capacitance on
-       vcr against vref and unit capacitors in C1 and C2. Every shape testbench
+       vcr against vss (vref closed a second loop around OTA1) and unit
+       capacitors in C1 and C2. Every shape testbench
        searches the code nearest 1.05 us at its corner. 24 Cf is 24 instances of
        the Cf unit.
      - pulse.peaking_us at every corner at the chosen code, printed as
@@ -74,9 +75,12 @@ column.
        36,000 electrons below 0.6 V.
      - major
      - Cinj is 12 fF. The testpulse testbench measures a lone kit capacitor of
-       the same size at its corner and sets vtp from it.
-     - testpulse.gain_error_pct at 36,000 electrons at every corner, with
-       cinj_ff and vtp_v printed.
+       the same size at its corner and sets vtp from it, and the injected
+       charge adds the 0.80 fF that the extracted core holds between its
+       plates.
+     - testpulse.gain_error_pct at every corner, with cinj_ff, cinj_edge_ff,
+       vtp_v and injected_electrons printed (38,900 electrons at ff_hot with
+       vtp at 0.58 V).
    * - 7
      - The configuration needs 29 bits and the count 10 more, and ptrim taken
        straight from the shift flops walks the trim through other codes during a
