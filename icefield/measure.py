@@ -205,33 +205,40 @@ def core_device_group(model, width, length):
     return "amplifier"
 
 
-def core_groups(netlist, prefix="xch.xcsa"):
-    """Noise group of each device of the csa_core subcircuit in a netlist's text."""
-    groups, inside = {}, False
+def core_lines(netlist):
+    """The lines of a netlist's csa_core subcircuit, each as lower-case words."""
+    lines, inside = [], False
     for line in netlist.splitlines():
         words = line.lower().split()
         if not words:
             continue
         if words[0] == ".subckt":
             inside = len(words) > 1 and words[1] == "csa_core"
-            continue
-        if words[0] == ".ends":
+        elif words[0] == ".ends":
             inside = False
-            continue
-        if not inside or not words[0].startswith("x"):
+        elif inside:
+            lines.append(words)
+    if not lines:
+        raise MeasurementError("no csa_core subcircuit in the netlist")
+    return lines
+
+
+def core_groups(netlist, prefix="xch.xcsa"):
+    """Noise group of each device of the csa_core subcircuit in a netlist's text."""
+    groups = {}
+    for words in core_lines(netlist):
+        if not words[0].startswith("x"):
             continue
         models = [word for word in words if word.startswith("sky130_fd_pr__")]
         sizes = dict(word.split("=", 1) for word in words if word.startswith(("w=", "l=")))
         if len(models) != 1:
-            raise MeasurementError(f"csa_core device without one kit model: {line.strip()}")
+            raise MeasurementError(f"csa_core device without one kit model: {' '.join(words)}")
         try:
             width = float(sizes.get("w", "nan"))
             length = float(sizes.get("l", "nan"))
         except ValueError:
-            raise MeasurementError(f"unparsed size: {line.strip()}") from None
+            raise MeasurementError(f"unparsed size: {' '.join(words)}") from None
         groups[f"{prefix}.{words[0]}"] = core_device_group(models[0], width, length)
-    if not groups:
-        raise MeasurementError("no csa_core subcircuit in the netlist")
     return groups
 
 
@@ -323,19 +330,7 @@ def injection_edge_capacitance(netlist):
     The injection MIM is the one whose top plate is on the anode and whose
     bottom plate is not vcsa (that is Cf).
     """
-    lines, inside = [], False
-    for line in netlist.splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "csa_core"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside:
-            lines.append(words)
-    if not lines:
-        raise MeasurementError("no csa_core subcircuit in the netlist")
+    lines = core_lines(netlist)
     plates = [words[2] for words in lines
               if any(word.endswith("cap_mim_m3_1") for word in words) and words[1] == "anode"
               and words[2] != "vcsa"]
