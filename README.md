@@ -49,8 +49,9 @@ dummies, and Cf at the centre of a 5 x 5 array of MIM units. The core is
 
 ## Results
 
-The figures below come from `make test` (`signoff run` on both
-configurations) run on 2026-12-22 with signoff 1.6c and ngspice 45, on the
+The figures below come from `.ci/run` (`make test`, which runs `signoff run`
+on both configurations) in a clean clone on 2026-12-22 with signoff 1.6c and
+ngspice 45, on the
 extracted csa_core with the other blocks as schematics. signoff labels these
 rows "met on the schematic" because four blocks have no layout. The tt column
 is the typical corner (1.8 V, 27 C). The next column is the worst over tt,
@@ -84,7 +85,7 @@ extraction (86.8 deg at worst, ss_cold) and the planted layout fault caught by
 LVS. The channel's configuration ends in SIGNOFF OPEN with the model and the
 sequencer's rows open, and its planted pole-zero fault (20 copies' gates on
 vcsa, in the schematic and the layout script alike) fails the undershoot row.
-The CI wall time is given below the crossings.
+That CI run took 453 s of wall time on 8 cores (about 39 minutes of CPU).
 
 Beside its rows, the linearity testbench reports the headroom at 36,000
 electrons: 0.59 V between vdd and the highest vcsa at tt and 0.47 V at ff_hot,
@@ -128,10 +129,12 @@ planned to take out. The hysteresis is 1.7 to 3.0 mV.
 
 ![shaper_out, hit and the injection switch during the system testbench at tt](doc/figures/system_tt.png)
 
-The plot comes from `make system` (tt) and is the first cut's. The first four
+The plot comes from `make system` (tt, extracted core). The first four
 injections are counted against a threshold 40 mV above vbl, and the last four
 fall below a threshold 250 mV above it. Each injection's rising edge gives the
-negative pulse and its falling edge the counted one.
+negative pulse and its falling edge the counted one. The spike at 4.5 us is
+the trim moving from code 0, where reset leaves it, to code 1 when the update
+register takes the first configuration.
 
 ### Crossings
 
