@@ -3,7 +3,7 @@ Design notes
 
 Each entry is a failure met while the channel was built, with its cause and
 the fix that went in. Figures are schematic figures from ``signoff sim`` runs
-of the named testbench at tt unless a corner is given.
+of the named testbench at tt unless a corner or the extracted core is named.
 
 Charge-sensitive amplifier and bias
 -----------------------------------
@@ -166,8 +166,8 @@ DC sweep of the comparator under signoff
   Under signoff every point of a DC sweep of vth is solved afresh, so the
   sweep does not follow the comparator across its hysteresis. On the new
   comparator a development sweep took 7 minutes and swapped the trips, and
-  in the threshold testbench a check sweep upward found a hysteresis of
-  0.05 mV instead of 2.5 mV. The comparator's own offset was measured with a
+  in the threshold testbench (extracted core) a check sweep upward found a
+  hysteresis of 0.05 mV instead of 2.5 mV. The comparator's own offset was measured with a
   slow ramp of vth on the bias cell and the discriminator alone, and the
   threshold testbench now ramps vth too (see below).
 
@@ -188,8 +188,8 @@ MIM edge capacitance
 
 Injection capacitor read from a lone cell
   The testpulse testbench took Cinj from a lone kit cell, and the drawn
-  capacitor carries 0.80 fF more between its plates, so the injection read
-  6.5 % high at tt and up to 8.1 % at the crossings. The post script now adds
+  capacitor carries 0.80 fF more between its plates, so on the extracted core
+  the injection read 6.5 % high at tt and up to 8.1 % at the crossings. The post script now adds
   the edge that the run's netlist holds between the injection MIM's plates.
 
 Feedback array pitch
@@ -241,7 +241,7 @@ Threshold sweep and the hysteresis
   input. The testbench now ramps vth with no charge from 12 mV above the
   input to 12 mV below and back at 0.2 mV/us, takes the rising trip on the
   way down, and prints the hysteresis from the way back (1.7 to 3.0 mV over
-  30 samples at tt). A first version of the ramp also caught the testbench's
+  30 samples at tt, extracted core). A first version of the ramp also caught the testbench's
   own detector pulse at 20 us, so the charge is set to zero for it.
 
 Measurements
