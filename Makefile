@@ -5,13 +5,19 @@ SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 CONFIGS := signoff/channel.toml signoff/csa_core.toml
 
-.PHONY: all rtl system crossings test pytest signoff pending generated clean
+.PHONY: all rtl model system crossings test pytest signoff pending generated clean
 
-all: rtl layout
+all: rtl model layout
 
 include layout/layout.mk
 
 rtl: build/sequencer.vvp
+
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 build/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build
@@ -28,7 +34,7 @@ crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
 
 # exactly what CI runs: the tests, signoff whole on each configuration, then the open items
-test: rtl layout
+test: rtl model layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
@@ -38,7 +44,7 @@ test: rtl layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl model layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 pending:

@@ -1,0 +1,30 @@
+model_channel: shaper pulse of the transistors for 10,000 electrons
+.param ileak=0.4p
+.param charge=10000
+.param arrival=20u
+.param step={charge*1.602177e-19/200f}
+.param ptrim=1
+.include cells/channel.spice
+.include benches/fixture.spice
+
+vdd vdd 0 {vdd}
+xrefs iref vth vtp vdd tester_refs vth_level={vdd}
+xidle inj inj_b vdd idle_injection
+vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
+xdet anode drive detector
+xtrim ptrim0 ptrim1 trim_pins
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+cload shaper_out 0 1p
+chit hit 0 2f
+
+.include benches/trim_search.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(shaper_out) v(vbl)
+tran 5n 30u 0 5n
+wrdata model_channel.dat v(shaper_out)
+meas tran vbl_v find v(vbl) at=19.9u
+.endc
+.end

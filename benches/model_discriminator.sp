@@ -1,0 +1,32 @@
+model_discriminator: trip points on a slow triangle, then the delay at 10 mV overdrive
+.param ptrim=1
+.param vth_above=0.1
+.include benches/fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+vdd vdd 0 {vdd}
+iiref vdd iref 1u
+ciref iref 0 2p
+xbias iref vbn_csa vbc vbp_csa vbl vgr vbn vbp vdd 0 bias
+
+* vth 0.1 V above vbl through the tester's 10 kOhm
+vvth nvth vbl {vth_above}
+rvth nvth vth 10k
+
+* input: 8 mV below vth, up to 8 mV above at 0.2 mV/us and back, then a
+* step to 10 mV above, through 1 kOhm
+vin nin vbl pwl(0 {vth_above-8m} 5u {vth_above-8m} 85u {vth_above+8m} 165u {vth_above-8m}
++ 175u {vth_above-8m} 175.002u {vth_above+10m} 185u {vth_above+10m})
+rin nin in 1k
+xdisc in vth hit vbp vbn vdd 0 discriminator
+xbuf hit 0 0 vdd vdd hit_out sky130_fd_sc_hd__buf_2
+chit hit_out 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(in) v(vth) v(hit)
+tran 2n 185u 0 2n
+wrdata model_discriminator.dat v(in) v(vth) v(hit)
+.endc
+.end
