@@ -2,10 +2,13 @@
 
 // Test-mode sequencer of the channel. A tester loads a 39-bit chain over
 // shift and sdi, and a rising edge of start then fires n_pulses injections of
-// 64 cycles, one every spacing cycles (at least 128), and counts at most one hit
-// in the 40 cycles after each falling edge of inject. The count of a run is
-// read back at the head of the next shift and cannot pass n_pulses, so it never
-// wraps.
+// 64 cycles, one every spacing cycles (at least 128). Each rising edge of hit
+// sets a capture flop clocked by hit itself, and the 40 cycles after each
+// falling edge of inject count once if the synchronised capture or the
+// synchronised hit level is high, so a hit shorter than a clock period and a
+// baseline that sits above the threshold both count. The count of a run is
+// read back at the head of the next shift and cannot pass n_pulses, so it
+// never wraps.
 //
 // | chain bits | field         |
 // |------------|---------------|
@@ -38,11 +41,15 @@ module sequencer (
     localparam int MinSpacing   = 128;
     localparam int SyncLatency  = 2;
 
-    // Window on the synchronised hit, shifted by the synchroniser latency
-    // so that it matches hits arriving at the pin 0 to 39 cycles after the
-    // falling edge of inject.
+    // Window on the synchronised hit and capture, shifted by the synchroniser
+    // latency so that it matches hits arriving at the pin 0 to 39 cycles after
+    // the falling edge of inject.
     localparam logic [15:0] WindowOpen  = 16'(InjectCycles + SyncLatency);
     localparam logic [15:0] WindowClose = 16'(InjectCycles + SyncLatency + WindowCycles);
+
+    // The capture clear rises two cycles before inject falls and is released
+    // a cycle later, so the capture flop is free again when the plate falls.
+    localparam logic [15:0] ClearPhase = 16'(InjectCycles - 3);
 
     logic [ChainBits-1:0] chain;
     logic        shift_q;
@@ -54,7 +61,11 @@ module sequencer (
 
     logic        hit_meta;
     logic        hit_sync;
-    logic        hit_sync_q;
+
+    logic        captured;
+    logic        capture_clear;
+    logic        capture_meta;
+    logic        capture_sync;
 
     logic [9:0]  count;
     logic [9:0]  remaining;
@@ -63,12 +74,12 @@ module sequencer (
 
     logic [15:0] period_last;
     logic        start_rise;
-    logic        hit_rise;
+    logic        hit_seen;
     logic        in_window;
 
     assign period_last = (spacing < 16'(MinSpacing)) ? 16'(MinSpacing - 1) : spacing - 16'd1;
     assign start_rise  = start & ~start_q;
-    assign hit_rise    = hit_sync & ~hit_sync_q;
+    assign hit_seen    = hit_sync | capture_sync;
     assign in_window   = (phase >= WindowOpen) && (phase < WindowClose);
 
     assign sdo = chain[0];
@@ -97,16 +108,37 @@ module sequencer (
         end
     end
 
-    // Hit synchroniser
+    // Hit capture
+    // hit clocks this flop and the clk domain clears it asynchronously, so
+    // the clear's release is a crossing into the hit domain. It is released a
+    // cycle before inject falls and never moves on the edge that drops the
+    // plate, to avoid losing a fast hit to the clear's recovery.
+    always_ff @(posedge hit or posedge capture_clear) begin
+        if (capture_clear)
+            captured <= 1'b0;
+        else
+            captured <= 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            capture_clear <= 1'b1;
+        else
+            capture_clear <= !busy || (phase == ClearPhase);
+    end
+
+    // Hit and capture synchronisers
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hit_meta   <= 1'b0;
-            hit_sync   <= 1'b0;
-            hit_sync_q <= 1'b0;
+            hit_meta     <= 1'b0;
+            hit_sync     <= 1'b0;
+            capture_meta <= 1'b0;
+            capture_sync <= 1'b0;
         end else begin
-            hit_meta   <= hit;
-            hit_sync   <= hit_meta;
-            hit_sync_q <= hit_sync;
+            hit_meta     <= hit;
+            hit_sync     <= hit_meta;
+            capture_meta <= captured;
+            capture_sync <= capture_meta;
         end
     end
 
@@ -133,7 +165,7 @@ module sequencer (
                     inject    <= (n_pulses != 0);
                 end
             end else begin
-                if (hit_rise && in_window && !counted) begin
+                if (hit_seen && in_window && !counted) begin
                     counted <= 1'b1;
                     count   <= count + 10'd1;
                 end
