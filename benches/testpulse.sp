@@ -8,7 +8,7 @@ testpulse: injected against detector charge, 36,000 electrons each
 .param vtp_level=0.5
 .param ptrim=1
 .include cells/channel.spice
-.include cells/sequencer_cosim.spice
+.include cells/injection_driver.spice
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
