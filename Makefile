@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 CONFIGS := signoff/channel.toml signoff/csa_core.toml
 
-.PHONY: all rtl system crossings test pytest signoff pending generated clean
+.PHONY: all rtl system crossings seq-flow test pytest signoff pending generated clean
 
 all: rtl layout
 
@@ -26,6 +26,10 @@ system: rtl layout
 CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low
 crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
+
+# the sequencer through the stock OpenROAD flow, in build/seq_flow
+seq-flow:
+	bash flow/seq_flow.sh
 
 # exactly what CI runs: the tests, signoff whole on each configuration, then the open items
 test: rtl layout
