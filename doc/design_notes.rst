@@ -221,6 +221,22 @@ $ROOT only in decks
   d_cosim model line that names build/sequencer.vvp is in each deck that uses
   the sequencer.
 
+Short hits missed by the synchroniser
+  Near the threshold the discriminator can give a hit shorter than the
+  100 ns clock period. The two-flop synchroniser only sees hit when it is
+  high at a rising edge of clk, so such a hit could fall between two edges and
+  go uncounted. Counting rising edges of the synchronised hit also gave no
+  count at all to a pixel whose baseline sits above the threshold, because hit
+  is already high when the window opens. Each rising edge of hit now sets a
+  capture flop clocked by hit itself, and a window counts once if the
+  synchronised capture or the synchronised hit level is high. The clk domain
+  clears the flop two cycles before inject falls and releases it a cycle
+  later. A clear on the edge that drops the plate would hold the flop until
+  the next edge and lose a fast hit. flow/sequencer.sdc makes clk and hit
+  asynchronous clocks, because the capture and the release of its clear both
+  cross between them. The system testbench still counts 4 of 4 injections
+  above the threshold and 0 of 4 below it at tt.
+
 Testbenches
 -----------
 

@@ -168,8 +168,12 @@ blocks as schematics, unless another run is named.
      - major
      - Clear two cycles before the plate falls, count on the synchronised
        capture or level, and time clk and hit as asynchronous groups.
-     - Not built yet: the sequencer's bench and flow stand in
-       signoff/pending with the short-hit risk.
+     - The capture flop is in rtl/sequencer.sv. The system testbench counts
+       through it (4 of 4 above the threshold, 0 of 4 below, ``signoff sim``
+       at tt), and seq_flow times clk and hit as asynchronous clocks (0
+       route violations, setup slack 36.267 ns and hold slack 0.212 ns at
+       worst over the slow and fast corners). The short, early and fast hit
+       cases wait for the sequencer's own testbench (signoff/pending).
    * - 14
      - The CPU estimate had not been recounted after the first cut. Every
        shape testbench now adds a trim search of four transients.

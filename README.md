@@ -76,7 +76,7 @@ tt, for comparison.
 | Baseline start-up | startup.baseline_settle_us | at most 200 us | 116 | 130 (ss_cold) | 108 | met |
 | Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 553 (30 samples) | tt only | not built | unmet, printed |
 | Model against transistors | model.peak_error_pct | at most 3 % | | | | not built |
-| Sequencer testbench, reset, flow | seq_bench, seq_reset, seq_flow | 0 errors, 0 unknown, 0 violations, no negative slack | | | | not built |
+| Sequencer testbench, reset, flow | seq_bench, seq_reset, seq_flow | 0 errors, 0 unknown, 0 violations, no negative slack | | | | not built at this run (reset and flow built since) |
 
 The core's own configuration (signoff/csa_core.toml) ends in SIGNOFF PASS:
 zero DRC errors in Magic's rules and the kit's KLayout deck, an LVS match,
@@ -167,11 +167,13 @@ open items stand in signoff/pending, which CI prints.
 | `make layout` | build/layout/csa_core.gds from layout/csa_core.tcl (Magic, about 1 s) |
 | `make layout-plot` | doc/figures/csa_core_layout.png from the GDS (KLayout's Python module) |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings, on the extracted core |
+| `make seq-flow` | The sequencer through the stock OpenROAD flow on sky130hd in build/seq_flow, then its route violations and its setup and hold slack at the slow and fast corners |
 | `make generated` | Rewrites the generated files (benches/system.sp and tests/cases) from their generators |
 
-The tools are ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout from the
-machine image, and Python 3 with numpy, matplotlib and pytest. `.ci/run`
-installs the Python packages and checks that the other tools are present.
+The tools are ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys and
+OpenROAD with its flow scripts from the machine image, and Python 3 with
+numpy, matplotlib and pytest. `.ci/run` installs the Python packages and
+checks that the other tools are present.
 
 ## Ports
 
@@ -209,7 +211,8 @@ when shift falls.
 | cells | one SPICE subcircuit a block, and channel.spice, the level above |
 | layout | the Magic script of the drawn core, its make rules and its plot |
 | rtl | the sequencer |
-| benches | ngspice testbenches and their shared fixture |
+| benches | ngspice testbenches, their shared fixture, the sequencer's co-simulation wrapper and its reset testbench |
+| flow | the sequencer's OpenROAD flow script, its configuration and constraints |
 | icefield | Python measurements that the testbenches' post scripts run |
 | tests | known-answer tests of the measurements, with their cases, and the planted faults |
 | signoff | the configurations of the channel and of the drawn core, the locked limits and the pending list |
