@@ -21,14 +21,13 @@ module seq_reset_tb;
 
     always #50 clk = ~clk;
 
-    // The bits in the same order as the names, sdo first.
     logic [4:0] unknown;
-    string      names[5] = '{"sdo", "busy", "inject", "ptrim[1]", "ptrim[0]"};
+    string      names[5] = '{"sdo", "busy", "inject", "ptrim[0]", "ptrim[1]"};
 
     function automatic logic [4:0] unknown_bits();
         logic [4:0] outputs;
         logic [4:0] bits;
-        outputs = {sdo, busy, inject, ptrim};
+        outputs = {ptrim, inject, busy, sdo};
         for (int bit_index = 0; bit_index < 5; bit_index++)
             bits[bit_index] = $isunknown(outputs[bit_index]);
         return bits;
@@ -52,9 +51,9 @@ module seq_reset_tb;
         end
 
         unknown_outputs = 0;
-        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+        for (int bit_index = 0; bit_index < 5; bit_index++) begin
             if (unknown[bit_index]) begin
-                $display("unknown output: %s", names[4 - bit_index]);
+                $display("unknown output: %s", names[bit_index]);
                 unknown_outputs++;
             end
         end
