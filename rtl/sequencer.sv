@@ -112,7 +112,8 @@ module sequencer (
     // hit clocks this flop and the clk domain clears it asynchronously, so
     // the clear's release is a crossing into the hit domain. It is released a
     // cycle before inject falls and never moves on the edge that drops the
-    // plate, to avoid losing a fast hit to the clear's recovery.
+    // plate, to avoid losing a fast hit to the clear's recovery. Between runs
+    // the clear is held.
     always_ff @(posedge hit or posedge capture_clear) begin
         if (capture_clear)
             captured <= 1'b0;
