@@ -1,4 +1,4 @@
-model_discriminator: trip points on a slow triangle, then the delay at 10 mV overdrive
+model_discriminator: delay at 10 mV overdrive, then trip points on a slow triangle
 .param ptrim=1
 .param vth_above=0.1
 .include benches/fixture.spice
@@ -13,10 +13,10 @@ xbias iref vbn_csa vbc vbp_csa vbl vgr vbn vbp vdd 0 bias
 vvth nvth vbl {vth_above}
 rvth nvth vth 10k
 
-* input: 8 mV below vth, up to 8 mV above at 0.2 mV/us and back, then a
-* step to 10 mV above, through 1 kOhm
-vin nin vbl pwl(0 {vth_above-8m} 5u {vth_above-8m} 85u {vth_above+8m} 165u {vth_above-8m}
-+ 175u {vth_above-8m} 175.002u {vth_above+10m} 185u {vth_above+10m})
+* input: a step from 8 mV below vth to 10 mV above and back, then 8 mV
+* below up to 8 mV above at 0.2 mV/us and back, through 1 kOhm
+vin nin vbl pwl(0 {vth_above-8m} 5u {vth_above-8m} 5.002u {vth_above+10m} 10u {vth_above+10m}
++ 10.002u {vth_above-8m} 15u {vth_above-8m} 95u {vth_above+8m} 175u {vth_above-8m})
 rin nin in 1k
 xdisc in vth hit vbp vbn vdd 0 discriminator
 xbuf hit 0 0 vdd vdd hit_out sky130_fd_sc_hd__buf_2
@@ -26,7 +26,9 @@ chit hit_out 0 5f
 set wr_singlescale
 set wr_vecnames
 save v(in) v(vth) v(hit)
-tran 2n 185u 0 2n
+tran 1n 10u 0 1n
+wrdata model_discriminator_step.dat v(in) v(vth) v(hit)
+tran 20n 175u 0 20n
 wrdata model_discriminator.dat v(in) v(vth) v(hit)
 .endc
 .end

@@ -237,6 +237,44 @@ Short hits missed by the synchroniser
   cross between them. The system testbench still counts 4 of 4 injections
   above the threshold and 0 of 4 below it at tt.
 
+Model
+-----
+
+Slow share of the amplifier step
+  The first fit of the amplifier took its step as one fast pole and missed
+  the last 8 % of it, which arrives over about 1.5 us. The model testbench
+  showed why: vgr, the gate bias of the reset and its 24 copies, follows a
+  step of vcsa by about half (27 mV for 58 mV), because the devices' n-well
+  is tied to vcsa, and relaxes through its filter. While it relaxes, the
+  reset's gate couples charge back into the anode. The model carries the
+  step as a fast share and a slow share (slow_share, tau_slow), fitted
+  together. The effect is the same for detector and test charge and leaves
+  every row met, so the circuit was not changed.
+
+One pole for each integrator
+  With one pole for each integrator, the model's peak came out 6 % below the
+  transistors' at tt. The integrators' step responses start late (the OTA's
+  own rise and the distributed capacitance of the resistor units), and one
+  pole fitted to the whole step lengthens tau to make up for it. Each
+  integrator now has a main pole and a rise pole, fitted together, and the
+  model lies within 1.6 % of the transistors at every corner.
+
+Block testbenches that moved vbl
+  The first integrator testbenches drove their input from a source floating
+  on vbl and tied the discriminator's vth to vbl. The step's current then
+  returned into the bias block through vbl, and the discriminator's Miller
+  capacitance, which the design puts on vth, pulled vbl with shaper_out, so
+  INT1's gain read 2 instead of 3. The sources now sit on ground at vbl's
+  operating point, and vth comes through the tester's 10 kOhm.
+
+A command's ngspice start-up
+  signoff gives its own decks a start-up file with the kit's
+  HSPICE-compatible behaviour, but not a command's ngspice. The model
+  testbench first wrote a start-up file of its own with only the thread
+  count and the model, and at ss_cold one pfet bin of the bias stopped with
+  a negative Pclm. The model testbench's start-up file now sets
+  ngbehavior=hsa as well.
+
 Testbenches
 -----------
 

@@ -160,7 +160,9 @@ blocks as schematics, unless another run is named.
        alike, so LVS still matches and the row catches it. The model fault
        goes in a block that stays schematic.
      - The pole-zero fault (copies' gates on vcsa in both files) on the plain
-       undershoot row. The model fault is not built yet (signoff/pending).
+       undershoot row. The model fault doubles C1 in integrator1, which
+       stays schematic: the model's tau1 doubles with it, and the peaking row
+       fails at ss_cold even at the shortest trim code.
    * - 13
      - A clear of the hit capture flop on the edge that drops the plate loses
        a fast hit, and a pixel whose baseline sits above the threshold counts

@@ -288,9 +288,8 @@ def _crossing(time, value, level, rising, start, stop):
     return edges[0]
 
 
-def fit_discriminator(time, vin, vth, hit, supply, ramp_up, ramp_down, step_at, step_until):
-    """Offset and hysteresis from a slow triangle on the input, and the
-    latch time constant from the delay after a step to 10 mV overdrive."""
+def fit_discriminator(time, vin, vth, hit, supply, ramp_up, ramp_down):
+    """Offset and hysteresis from a slow triangle on the input."""
     time, vin, vth, hit = _trace(time, vin, vth, hit)
     half = supply / 2
     rise = _crossing(time, hit, half, True, *ramp_up)
@@ -300,5 +299,13 @@ def fit_discriminator(time, vin, vth, hit, supply, ramp_up, ramp_down, step_at, 
     hysteresis = trip_up - trip_down
     if hysteresis <= 0:
         raise MeasurementError("the falling trip is not below the rising one")
-    delay = _crossing(time, hit, half, True, step_at, step_until) - step_at
-    return {"offset": trip_up, "hysteresis": hysteresis, "tau_hit": delay / math.log(2)}
+    return {"offset": trip_up, "hysteresis": hysteresis}
+
+
+def fit_hit_delay(time, hit, supply, step_at, step_until):
+    """Latch time constant from the delay of hit after a step to full overdrive."""
+    time, hit = _trace(time, hit)
+    delay = _crossing(time, hit, supply / 2, True, step_at, step_until) - step_at
+    if delay <= 0:
+        raise MeasurementError("hit rises before the step")
+    return delay / math.log(2)

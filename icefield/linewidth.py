@@ -32,15 +32,17 @@ MODEL_LIBRARY = "build/model/channel.osdi"
 
 
 def detector_pwl(arrivals, charge):
-    """Current of one 100 ns drift pulse per arrival, as PWL pairs."""
+    """Current of one 100 ns drift pulse per arrival, summed where pulses
+    overlap, as PWL pairs."""
     current = charge * ELECTRON / (DRIFT - EDGE)
-    points = [(0.0, 0.0)]
+    arrivals = np.sort(np.asarray(arrivals, dtype=float))
+    shape = np.array([0.0, EDGE, DRIFT - EDGE, DRIFT])
+    corners = np.unique(np.concatenate([[0.0], (arrivals[:, None] + shape).ravel()]))
+    total = np.zeros_like(corners)
     for arrival in arrivals:
-        points += [(arrival, 0.0), (arrival + EDGE, current),
-                   (arrival + DRIFT - EDGE, current), (arrival + DRIFT, 0.0)]
-    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
-        raise measure.MeasurementError("two arrivals closer than one drift time")
-    return points
+        near = (corners >= arrival) & (corners <= arrival + DRIFT)
+        total[near] += np.interp(corners[near] - arrival, shape, [0.0, current, current, 0.0])
+    return list(zip(corners.tolist(), total.tolist()))
 
 
 def deck(card, points, stop):
@@ -92,7 +94,7 @@ def main(argv):
     arrivals = spectrum.poisson_arrivals(RATE, EVENTS, SEED, START)
     stop = float(arrivals[-1] + TAIL)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nosdi {library}\n")
+        handle.write(f"set num_threads=1\nset norefvalue\nset numdgt=12\nosdi {library}\n")
     with open(os.path.join(folder, "linewidth.sp"), "w") as handle:
         handle.write(deck(card, detector_pwl(arrivals, LINE_ELECTRONS), stop))
     with open(os.path.join(folder, "linewidth.log"), "w") as log:

@@ -137,7 +137,9 @@ def fit_blocks(folder, supply):
 
     disc = trace(folder, "model_discriminator", ["v(in)", "v(vth)", "v(hit)"])
     parameters.update(fit.fit_discriminator(disc["time"], disc["v(in)"], disc["v(vth)"], disc["v(hit)"], supply,
-                                            (5e-6, 85e-6), (85e-6, 165e-6), 175e-6, 185e-6))
+                                            (15e-6, 95e-6), (95e-6, 175e-6)))
+    step = trace(folder, "model_discriminator_step", ["v(hit)"])
+    parameters["tau_hit"] = fit.fit_hit_delay(step["time"], step["v(hit)"], supply, 5e-6, 10e-6)
 
     # the whole channel's rest level, from the amplifier testbench
     parameters["v_base"] = measure.baseline(time, csa["v(shaper_out)"], ARRIVAL - 1e-6, ARRIVAL)

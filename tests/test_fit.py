@@ -157,37 +157,48 @@ def test_fit_limits_reads_both_rails():
     assert result["v_low"] == pytest.approx(0.86)
 
 
-def discriminator_trace(offset, hysteresis, delay):
-    time = np.arange(0, 185e-6, 20e-9)
-    ramp = np.interp(time, [0, 5e-6, 85e-6, 165e-6, 175e-6, 175.002e-6, 185e-6],
-                     [-8e-3, -8e-3, 8e-3, -8e-3, -8e-3, 10e-3, 10e-3])
+def discriminator_trace(offset, hysteresis):
+    time = np.arange(15e-6, 175e-6, 20e-9)
+    ramp = np.interp(time, [15e-6, 95e-6, 175e-6], [-8e-3, 8e-3, -8e-3])
     vth = np.full_like(time, 1.0)
     hit = np.zeros_like(time)
-    hit[(time < 85e-6) & (ramp > offset)] = 1.8
-    hit[(time >= 85e-6) & (time < 165e-6) & (ramp > offset - hysteresis)] = 1.8
-    hit[time >= 175e-6 + delay] = 1.8
+    hit[(time < 95e-6) & (ramp > offset)] = 1.8
+    hit[(time >= 95e-6) & (ramp > offset - hysteresis)] = 1.8
     return time, ramp + vth, vth, hit
 
 
-def test_fit_discriminator_returns_offset_hysteresis_and_delay():
-    time, vin, vth, hit = discriminator_trace(0.5e-3, 2.5e-3, 150e-9)
-    result = fit.fit_discriminator(time, vin, vth, hit, 1.8, (5e-6, 85e-6), (85e-6, 165e-6), 175e-6, 185e-6)
+def test_fit_discriminator_returns_offset_and_hysteresis():
+    time, vin, vth, hit = discriminator_trace(0.5e-3, 2.5e-3)
+    result = fit.fit_discriminator(time, vin, vth, hit, 1.8, (15e-6, 95e-6), (95e-6, 175e-6))
     assert result["offset"] == pytest.approx(0.5e-3, abs=0.05e-3)
     assert result["hysteresis"] == pytest.approx(2.5e-3, abs=0.05e-3)
-    assert result["tau_hit"] == pytest.approx(150e-9 / math.log(2), rel=0.15)
 
 
 def test_fit_discriminator_sees_a_negative_offset():
-    time, vin, vth, hit = discriminator_trace(-0.5e-3, 2.5e-3, 150e-9)
-    result = fit.fit_discriminator(time, vin, vth, hit, 1.8, (5e-6, 85e-6), (85e-6, 165e-6), 175e-6, 185e-6)
+    time, vin, vth, hit = discriminator_trace(-0.5e-3, 1.2e-3)
+    result = fit.fit_discriminator(time, vin, vth, hit, 1.8, (15e-6, 95e-6), (95e-6, 175e-6))
     assert result["offset"] == pytest.approx(-0.5e-3, abs=0.05e-3)
+    assert result["hysteresis"] == pytest.approx(1.2e-3, abs=0.05e-3)
 
 
 def test_fit_discriminator_refuses_a_dead_output():
-    time, vin, vth, hit = discriminator_trace(0.5e-3, 2.5e-3, 150e-9)
+    time, vin, vth, hit = discriminator_trace(0.5e-3, 2.5e-3)
     with pytest.raises(MeasurementError, match="rising"):
-        fit.fit_discriminator(time, vin, vth, np.zeros_like(hit), 1.8, (5e-6, 85e-6), (85e-6, 165e-6),
-                              175e-6, 185e-6)
+        fit.fit_discriminator(time, vin, vth, np.zeros_like(hit), 1.8, (15e-6, 95e-6), (95e-6, 175e-6))
+
+
+def test_fit_hit_delay_returns_the_latch_time_constant():
+    time = np.arange(0, 10e-6, 1e-9)
+    hit = np.where(time >= 5e-6 + 150e-9, 1.8, 0.0)
+    assert fit.fit_hit_delay(time, hit, 1.8, 5e-6, 10e-6) == pytest.approx(150e-9 / math.log(2), rel=0.01)
+    slower = np.where(time >= 5e-6 + 300e-9, 1.8, 0.0)
+    assert fit.fit_hit_delay(time, slower, 1.8, 5e-6, 10e-6) == pytest.approx(300e-9 / math.log(2), rel=0.01)
+
+
+def test_fit_hit_delay_refuses_a_hit_already_high():
+    time = np.arange(0, 10e-6, 1e-9)
+    with pytest.raises(MeasurementError):
+        fit.fit_hit_delay(time, np.full_like(time, 1.8), 1.8, 5e-6, 10e-6)
 
 
 # missing or garbled input

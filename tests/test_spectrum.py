@@ -109,9 +109,10 @@ def test_detector_pwl_delivers_the_charge():
     assert charge == pytest.approx(2 * 27600 * 1.602177e-19, rel=1e-9)
 
 
-def test_detector_pwl_refuses_overlapping_arrivals():
-    with pytest.raises(MeasurementError):
-        linewidth.detector_pwl([20e-6, 20.05e-6], 27600)
+def test_detector_pwl_sums_overlapping_arrivals():
+    points = np.array(linewidth.detector_pwl([20e-6, 20.05e-6], 27600))
+    assert np.trapezoid(points[:, 1], points[:, 0]) == pytest.approx(2 * 27600 * 1.602177e-19, rel=1e-9)
+    assert points[:, 1].max() == pytest.approx(2 * 27600 * 1.602177e-19 / 98e-9, rel=1e-9)
 
 
 def test_read_record_refuses_a_truncated_file(tmp_path):
