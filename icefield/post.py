@@ -12,6 +12,7 @@ NODE = "v(shaper_out)"
 LINEARITY_CHARGES = [4500 * step for step in range(9)]
 TESTPULSE_ELECTRONS = 36000
 ELECTRON = 1.602177e-19
+RECOVERY_BAND = 0.01
 SYSTEM_PULSES = 4
 SYSTEM_COUNT_BITS = 10
 
@@ -54,6 +55,25 @@ def linearity_figures(folder):
     return {
         "inl_pct": measure.inl(LINEARITY_CHARGES, amplitudes),
         "gain_uv_per_e": full["peak"] / LINEARITY_CHARGES[-1] * 1e6,
+    }
+
+
+def recovery_figures(folder):
+    full = shaper_pulse(os.path.join(folder, "recovery_full.dat"))
+    trace = measure.read_wrdata(os.path.join(folder, "recovery.dat"), ["time", NODE])
+    level = measure.baseline(trace["time"], trace[NODE], BASE_FROM, ARRIVAL)
+    overload = float(max(trace[NODE].max() - level, level - trace[NODE].min()))
+    # a trace that never leaves the band would read as an instant recovery
+    if overload <= full["peak"]:
+        raise measure.MeasurementError(
+            f"the overload pulse ({overload * 1e3:.1f} mV) is no larger than full scale ({full['peak'] * 1e3:.1f} mV)")
+    band = RECOVERY_BAND * full["peak"]
+    recovery = measure.settle_time(trace["time"], trace[NODE], ARRIVAL, level, band)
+    return {
+        "full_scale_mv": full["peak"] * 1e3,
+        "overload_mv": overload * 1e3,
+        "band_mv": band * 1e3,
+        "recovery_us": recovery * 1e6,
     }
 
 
@@ -159,6 +179,7 @@ FIGURES = {
     "noise": noise_figures,
     "pulse": pulse_figures,
     "linearity": linearity_figures,
+    "recovery": recovery_figures,
     "testpulse": testpulse_figures,
     "startup": startup_figures,
     "system": system_figures,

@@ -104,3 +104,40 @@ def test_testpulse_fails_without_its_levels_or_netlist(tmp_path):
     shutil.copy(CASES / "testpulse" / "testpulse_levels.txt", tmp_path / "testpulse_levels.txt")
     (tmp_path / "cells.spice").write_text(".subckt bias a b\n.ends\n")
     assert post.main(["testpulse", "--folder", str(tmp_path)]) == 1
+
+
+# recovery after twice full scale
+
+def test_recovery_waits_for_the_last_excursion():
+    figures = post.recovery_figures(CASES / "recovery")
+    assert figures["full_scale_mv"] == pytest.approx(400.0, rel=1e-3)
+    assert figures["band_mv"] == pytest.approx(4.0, rel=1e-3)
+    # the dip 6 mV deep at 30 us leaves the 4 mV band at 30.382 us, 10.382 us after the charge
+    assert figures["recovery_us"] == pytest.approx(10.382, abs=0.025)
+
+
+def test_recovery_catches_swapped_runs(tmp_path):
+    shutil.copy(CASES / "recovery" / "recovery.dat", tmp_path / "recovery_full.dat")
+    shutil.copy(CASES / "recovery" / "recovery_full.dat", tmp_path / "recovery.dat")
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+
+
+def test_recovery_fails_without_its_full_scale_run(tmp_path):
+    shutil.copy(CASES / "recovery" / "recovery.dat", tmp_path / "recovery.dat")
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+
+
+def test_recovery_fails_on_a_garbled_trace(tmp_path):
+    shutil.copy(CASES / "recovery" / "recovery_full.dat", tmp_path / "recovery_full.dat")
+    lines = (CASES / "recovery" / "recovery.dat").read_text().splitlines()
+    lines[900] = lines[900].split()[0] + " 0.9O"
+    (tmp_path / "recovery.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+
+
+def test_recovery_fails_when_the_trace_ends_outside_the_band(tmp_path):
+    shutil.copy(CASES / "recovery" / "recovery_full.dat", tmp_path / "recovery_full.dat")
+    lines = (CASES / "recovery" / "recovery.dat").read_text().splitlines()
+    # cut the trace at 30.2 us, inside the dip
+    (tmp_path / "recovery.dat").write_text("\n".join(lines[:2 + 1510]) + "\n")
+    assert post.main(["recovery", "--folder", str(tmp_path)]) == 1

@@ -115,8 +115,26 @@ def testpulse_case():
     ]) + "\n")
 
 
+def recovery_case():
+    """A 0.40 V full-scale pulse, and an overload that is clipped at 0.82 V, falls
+    linearly from 23 to 27 us and dips 6 mV below the baseline at 30 us. With a
+    4 mV band the fall ends at 26.98 us and the dip at 30.382 us, so the
+    recovery is 10.382 us from the charge."""
+    folder = HERE / "recovery"
+    folder.mkdir(exist_ok=True)
+    time = np.arange(0, 30e-6, 20e-9)
+    full = 0.88 + semi_gaussian(time, 0.40)
+    write("recovery/recovery_full.dat", ["time", "v(shaper_out)"], np.column_stack([time, full]))
+
+    time = np.arange(0, 40e-6, 20e-9)
+    excursion = np.interp(time, [0, ARRIVAL, 20.5e-6, 23e-6, 27e-6, 40e-6], [0, 0, 0.82, 0.82, 0, 0])
+    excursion -= 0.006 * np.exp(-(((time - 30e-6) / 0.6e-6) ** 2))
+    write("recovery/recovery.dat", ["time", "v(shaper_out)"], np.column_stack([time, 0.88 + excursion]))
+
+
 if __name__ == "__main__":
     pulse_case()
     system_case()
     noise_case()
     testpulse_case()
+    recovery_case()
