@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 CONFIGS := signoff/channel.toml signoff/csa_core.toml
 
-.PHONY: all rtl system crossings test pytest signoff pending generated clean
+.PHONY: all rtl system crossings datasheet-runs test pytest signoff pending generated clean
 
 all: rtl layout
 
@@ -26,6 +26,19 @@ system: rtl layout
 CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low
 crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
+
+# outside CI: the datasheet's runs, one folder for each corner and one for its noise
+# The commands run one after another, so that no two share the worktree at once.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt ss_cold ff_hot
+LEAKAGES := 0.4p,1p,2p,5p,10p,20p
+datasheet-runs: layout
+	@status=0; \
+	for corner in $(DATASHEET_CORNERS); do \
+	  $(SIGNOFF) sim benches/datasheet.toml supply recovery pulse linearity --corner $$corner --samples 0 -j 3 --out $(DATASHEET)/$$corner || status=1; \
+	  $(SIGNOFF) sim benches/datasheet.toml noise --corner $$corner --samples 0 -j 3 --at ileak=$(LEAKAGES) --out $(DATASHEET)/noise_$$corner || status=1; \
+	done; \
+	exit $$status
 
 # exactly what CI runs: the tests, signoff whole on each configuration, then the open items
 test: rtl layout
