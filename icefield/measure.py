@@ -113,8 +113,8 @@ def pulse(time, value, arrival, base_from, tail_until=None):
     }
 
 
-def inl(charges, amplitudes):
-    """Largest deviation from the least-squares line, in % of the fitted full scale."""
+def linearity_residuals(charges, amplitudes):
+    """Deviation of each amplitude from the least-squares line, in % of the fitted full scale."""
     charges, amplitudes = _pairs(charges, amplitudes, "charges and amplitudes")
     if np.ptp(charges) <= 0:
         raise MeasurementError("charges do not span a range")
@@ -123,8 +123,12 @@ def inl(charges, amplitudes):
     full_scale = slope * np.ptp(charges)
     if full_scale <= 0:
         raise MeasurementError("amplitude does not grow with charge")
-    residual = amplitudes - (slope * charges + offset)
-    return float(np.max(np.abs(residual)) / full_scale * 100.0)
+    return (amplitudes - (slope * charges + offset)) / full_scale * 100.0
+
+
+def inl(charges, amplitudes):
+    """Largest deviation from the least-squares line, in % of the fitted full scale."""
+    return float(np.max(np.abs(linearity_residuals(charges, amplitudes))))
 
 
 def settle_time(time, value, start, final, tolerance):

@@ -38,7 +38,7 @@ def pulse_figures(folder):
     }
 
 
-def linearity_figures(folder):
+def linearity_amplitudes(folder):
     # The zero-charge run has no peak of its own, so it is read at the
     # full-scale pulse's peaking time.
     full = shaper_pulse(os.path.join(folder, f"linearity_{len(LINEARITY_CHARGES) - 1}.dat"))
@@ -52,9 +52,14 @@ def linearity_figures(folder):
         level = measure.baseline(trace["time"], trace[NODE], BASE_FROM, ARRIVAL)
         at_peak = measure.sample_at(trace["time"], trace[NODE], [ARRIVAL + full["peaking_time"]])[0]
         amplitudes.append(at_peak - level)
+    return amplitudes
+
+
+def linearity_figures(folder):
+    amplitudes = linearity_amplitudes(folder)
     return {
         "inl_pct": measure.inl(LINEARITY_CHARGES, amplitudes),
-        "gain_uv_per_e": full["peak"] / LINEARITY_CHARGES[-1] * 1e6,
+        "gain_uv_per_e": amplitudes[-1] / LINEARITY_CHARGES[-1] * 1e6,
     }
 
 

@@ -91,6 +91,16 @@ def test_inl_known_answer():
     assert measure.inl(charges, amplitudes) == pytest.approx(expected, rel=1e-6)
 
 
+def test_linearity_residuals_known_answer():
+    charges = np.arange(9) * 4500.0
+    amplitudes = 12.5e-6 * charges
+    amplitudes[4] += 0.9e-3
+    residuals = measure.linearity_residuals(charges, amplitudes)
+    full_scale = 12.5e-6 * 36000
+    assert residuals[4] == pytest.approx(0.9e-3 * 8 / 9 / full_scale * 100, rel=1e-6)
+    assert residuals[0] == pytest.approx(-0.9e-3 / 9 / full_scale * 100, rel=1e-6)
+
+
 @pytest.mark.parametrize("low, high", [(-0.3e-3, 1.2e-3), (1.2e-3, -0.3e-3)])
 def test_inl_takes_the_larger_deviation(low, high):
     charges = np.arange(9) * 4500.0
