@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 CONFIGS := signoff/channel.toml signoff/csa_core.toml
 
-.PHONY: all rtl system crossings datasheet-runs test pytest signoff pending generated clean
+.PHONY: all rtl system crossings datasheet-runs figures test pytest signoff pending generated clean
 
 all: rtl layout
 
@@ -39,6 +39,10 @@ datasheet-runs: layout
 	  $(SIGNOFF) sim benches/datasheet.toml noise --corner $$corner --samples 0 -j 3 --at ileak=$(LEAKAGES) --out $(DATASHEET)/noise_$$corner || status=1; \
 	done; \
 	exit $$status
+
+# datasheet plots from the runs above
+figures:
+	$(PYTHON) -m icefield.figures $(DATASHEET) doc/figures
 
 # exactly what CI runs: the tests, signoff whole on each configuration, then the open items
 test: rtl layout
