@@ -167,6 +167,8 @@ open items stand in signoff/pending, which CI prints.
 | `make layout` | build/layout/csa_core.gds from layout/csa_core.tcl (Magic, about 1 s) |
 | `make layout-plot` | doc/figures/csa_core_layout.png from the GDS (KLayout's Python module) |
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings, on the extracted core |
+| `make datasheet-runs` | Outside CI: the supply, recovery, pulse and linearity testbenches, and the noise testbench from 0.4 to 20 pA, at tt, ss_cold and ff_hot on the extracted core, into build/datasheet |
+| `make figures` | doc/figures/pulse_corners.png, linearity_corners.png and enc_leakage.png from the runs of `make datasheet-runs` |
 | `make generated` | Rewrites the generated files (benches/system.sp and tests/cases) from their generators |
 
 The tools are ngspice 45, Icarus Verilog 13, Magic, Netgen and KLayout from the
