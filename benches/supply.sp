@@ -81,7 +81,9 @@ echo "supply_step_e = $&supply_step_e"
 echo "supply_shift_mv = $&supply_shift_mv"
 
 * White density on the supply whose share, added in power, raises this run's
-* ENC by 10 %. That share is 0.458 (the root of 1.1^2 - 1) of the ENC.
+* ENC by 10 %. That share is 0.458 (the root of 1.1^2 - 1) of the ENC. This
+* ENC leaves out the reset shortfall that the noise testbench adds, so it reads
+* about 1 e- low at 20 pA and the density comes out slightly tight.
 let enc = $channel_rms_value/gain
 let supply_e_per_nv = $supply_rms_value/sqrt(1.657e-20)*1e-9/gain
 let supply_noise_nv = sqrt(0.21)*enc/supply_e_per_nv
