@@ -12,6 +12,7 @@ NODE = "v(shaper_out)"
 LINEARITY_CHARGES = [4500 * step for step in range(9)]
 TESTPULSE_ELECTRONS = 36000
 ELECTRON = 1.602177e-19
+RECOVERY_BAND = 0.01
 SYSTEM_PULSES = 4
 SYSTEM_COUNT_BITS = 10
 
@@ -37,7 +38,7 @@ def pulse_figures(folder):
     }
 
 
-def linearity_figures(folder):
+def linearity_amplitudes(folder):
     # The zero-charge run has no peak of its own, so it is read at the
     # full-scale pulse's peaking time.
     full = shaper_pulse(os.path.join(folder, f"linearity_{len(LINEARITY_CHARGES) - 1}.dat"))
@@ -51,9 +52,33 @@ def linearity_figures(folder):
         level = measure.baseline(trace["time"], trace[NODE], BASE_FROM, ARRIVAL)
         at_peak = measure.sample_at(trace["time"], trace[NODE], [ARRIVAL + full["peaking_time"]])[0]
         amplitudes.append(at_peak - level)
+    return amplitudes
+
+
+def linearity_figures(folder):
+    amplitudes = linearity_amplitudes(folder)
     return {
         "inl_pct": measure.inl(LINEARITY_CHARGES, amplitudes),
-        "gain_uv_per_e": full["peak"] / LINEARITY_CHARGES[-1] * 1e6,
+        "gain_uv_per_e": amplitudes[-1] / LINEARITY_CHARGES[-1] * 1e6,
+    }
+
+
+def recovery_figures(folder):
+    full = shaper_pulse(os.path.join(folder, "recovery_full.dat"))
+    trace = measure.read_wrdata(os.path.join(folder, "recovery.dat"), ["time", NODE])
+    level = measure.baseline(trace["time"], trace[NODE], BASE_FROM, ARRIVAL)
+    overload = float(max(trace[NODE].max() - level, level - trace[NODE].min()))
+    # a trace that never leaves the band would read as an instant recovery
+    if overload <= full["peak"]:
+        raise measure.MeasurementError(
+            f"the overload pulse ({overload * 1e3:.1f} mV) is no larger than full scale ({full['peak'] * 1e3:.1f} mV)")
+    band = RECOVERY_BAND * full["peak"]
+    recovery = measure.settle_time(trace["time"], trace[NODE], ARRIVAL, level, band)
+    return {
+        "full_scale_mv": full["peak"] * 1e3,
+        "overload_mv": overload * 1e3,
+        "band_mv": band * 1e3,
+        "recovery_us": recovery * 1e6,
     }
 
 
@@ -159,6 +184,7 @@ FIGURES = {
     "noise": noise_figures,
     "pulse": pulse_figures,
     "linearity": linearity_figures,
+    "recovery": recovery_figures,
     "testpulse": testpulse_figures,
     "startup": startup_figures,
     "system": system_figures,
