@@ -1,5 +1,6 @@
 """Datasheet figures from the run folders that `make datasheet-runs` leaves."""
 
+import math
 import os
 import sys
 
@@ -9,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from icefield import measure, post  # noqa: E402
+from icefield import linewidth, measure, post, scurve, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -112,10 +113,82 @@ def enc_plot(root, output):
     save(figure, output)
 
 
+# S-curve through the model
+
+def read_scurve(path):
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("#") or not line.strip():
+                continue
+            try:
+                charge, _, hits = line.split(",")
+                rows.append((float(charge), int(hits)))
+            except ValueError as error:
+                raise measure.MeasurementError(f"{path}: unparsed line {line.strip()!r}") from error
+    if len(rows) < 5:
+        raise measure.MeasurementError(f"{path}: too few points")
+    return np.array(rows, dtype=float)
+
+
+def scurve_plot(root, output):
+    path = os.path.join(root, "scurve", "scurve.csv")
+    if not os.path.isfile(path):
+        raise MissingRun(f"{path} is missing; run `make scurve` first")
+    rows = read_scurve(path)
+    fractions = rows[:, 1] / scurve.PULSES
+    centre, width = scurve.erf_fit(rows[:, 0], fractions)
+    fine = np.linspace(rows[:, 0].min(), rows[:, 0].max(), 200)
+    fitted = 0.5 * (1 + np.vectorize(math.erf)((fine - centre) / (math.sqrt(2) * width)))
+    figure, axis = new_figure()
+    axis.plot(rows[:, 0], fractions * 100, "o", color="tab:blue", markersize=4,
+              label=f"{scurve.PULSES} injections a point")
+    axis.plot(fine, fitted * 100, color="0.3", linewidth=1,
+              label=f"erf fit: threshold {centre:,.0f} e-, sigma {width:.1f} e-")
+    axis.set_xlabel("injected charge (e-)")
+    axis.set_ylabel("hits counted (%)")
+    axis.set_title("S-curve from test injection, model at tt with noise from .noise", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
+# 122 keV line through the model
+
+def line_plot(root, output):
+    folder = os.path.join(root, "linewidth")
+    heights_path = os.path.join(folder, "heights.csv")
+    result_path = os.path.join(folder, "result.txt")
+    for path in (heights_path, result_path):
+        if not os.path.isfile(path):
+            raise MissingRun(f"{path} is missing; run `make linewidth` first")
+    heights = np.loadtxt(heights_path, ndmin=1)
+    enc = linewidth.read_enc_first(result_path)
+    width = spectrum.line_width(heights, linewidth.LINE_ELECTRONS, enc, linewidth.PAIR_ENERGY_EV)
+    energy = heights / np.median(heights) * linewidth.LINE_KEV
+    noise_kev = enc * linewidth.PAIR_ENERGY_EV / 1000
+    rng = np.random.default_rng(linewidth.SEED)
+    noisy = energy + rng.normal(0, noise_kev, energy.size)
+    figure, axis = new_figure()
+    bins = np.arange(linewidth.LINE_KEV - 2.5, linewidth.LINE_KEV + 2.5, 0.05)
+    axis.hist(noisy, bins=bins, color="tab:blue", alpha=0.8,
+              label=f"{energy.size} pulses, FWHM {width['fwhm_ev']:.0f} eV ({width['fwhm_e']:.0f} e-)")
+    outside = int(np.sum((energy < bins[0]) | (energy > bins[-1])))
+    axis.set_xlabel("energy (keV)")
+    axis.set_ylabel("counts per 50 eV")
+    axis.set_title(f"122 keV line, model at tt, Poisson arrivals at 12.5 kHz\n"
+                   f"ENC {enc:.1f} e- added, {outside} piled-up pulses off the plot", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, output)
+
+
 FIGURES = {
     "pulse_corners.png": pulse_plot,
     "linearity_corners.png": linearity_plot,
     "enc_leakage.png": enc_plot,
+    "scurve.png": scurve_plot,
+    "line_122kev.png": line_plot,
 }
 
 

@@ -67,6 +67,15 @@ def read_enc(path):
     return measure.spice_number(enc[0])
 
 
+def read_enc_first(path):
+    """The first ENC that a line-width result lists, the one at nominal leakage."""
+    with open(path) as handle:
+        enc = re.findall(r"^enc_e\s*=\s*(\S+)", handle.read(), re.MULTILINE)
+    if not enc:
+        raise measure.MeasurementError(f"{path}: no enc_e line")
+    return measure.spice_number(enc[0])
+
+
 def read_record(path):
     """Time and value of a two-column wrdata file, read in one pass for size."""
     with open(path) as handle:
