@@ -136,6 +136,36 @@ negative pulse and its falling edge the counted one. The spike at 4.5 us is
 the trim moving from code 0, where reset leaves it, to code 1 when the update
 register takes the first configuration.
 
+### Model
+
+model/channel.va is a Verilog-A model of the whole channel, compiled by
+OpenVAF (`make model`). It follows the circuit's equations: the charge gain
+1/c_f with the reset's return (tau_reset) and a slow share of the step, the
+pole-zero copies into the CR node (k_cr, tau_cr), each integrator's gain with
+a main and a rise pole, the output pole, a soft limit at either rail, the test
+injection through c_inj, and a discriminator whose hysteresis comes from a
+latch node with a tanh, so it has no cross, timer or transition. The model
+testbench (`python3 -m icefield.model_bench`, a command bench in
+signoff/channel.toml) runs the transistor channel's trim search, then the
+amplifier, each integrator and the discriminator alone at that corner and
+code, fits the model's parameters in Python (icefield/fit.py), and compares
+the model's peak for 10,000 electrons with the transistors'. In the runs of
+`signoff sim ... model` at the three corners the model lay 1.41 % below the
+extracted channel at tt, 1.54 % at ss_cold and 1.27 % at ff_hot. The slow
+share (8.7 % of the step over 1.4 us at tt) is the reset gates' bias
+following the well that vcsa drives (doc/design_notes.rst).
+
+`make linewidth` runs the model fitted at tt under a 122 keV line (27,600
+electrons) with 2,000 seeded Poisson arrivals at 12.5 kHz, finds each pulse
+height in Python and adds the ENC of the noise testbench at tt in quadrature.
+It was run on 2026-12-22: the line is 101 e- (449 eV) FWHM at 0.4 pA and
+109 e- (481 eV) at 20 pA. Pile-up merged 38 of the 2,000 events and moved 63
+heights by more than 2 %, and it widens the line's core by only 0.2 e-. It
+is an estimate because the model is noiseless. `make scurve` steps the test
+charge through the model with a seeded trrandom noise current scaled to the
+ENC, and gives a width of 47.1 e- against 43.1 e- of ENC at 0.4 pA. Both are
+plotted in doc/datasheet.rst.
+
 ### Crossings
 
 `make crossings` runs each block's shortest testbench (loops, pulse,
@@ -169,10 +199,14 @@ open items stand in signoff/pending, which CI prints.
 | `make crossings` | Outside CI: each block's shortest testbench at the four crossings, on the extracted core |
 | `make seq-flow` | The sequencer through the stock OpenROAD flow on sky130hd in build/seq_flow, then its route violations and its setup and hold slack at the slow and fast corners |
 | `make datasheet-runs` | Outside CI: the supply, recovery, pulse and linearity testbenches, and the noise testbench from 0.4 to 20 pA, at tt, ss_cold and ff_hot on the extracted core, into build/datasheet |
-| `make figures` | doc/figures/pulse_corners.png, linearity_corners.png and enc_leakage.png from the runs of `make datasheet-runs` |
+| `make figures` | doc/figures/pulse_corners.png, linearity_corners.png, enc_leakage.png, scurve.png and line_122kev.png from the runs of `make datasheet-runs`, `make linewidth` and `make scurve` |
+| `make model` | build/model/channel.osdi from model/channel.va (OpenVAF) |
+| `make model-card` | model/channel_tt.spice, the model's parameters fitted at tt, for the sequencer testbench |
+| `make linewidth` | Outside CI: the 122 keV line through the model at tt and its width, into build/datasheet/linewidth |
+| `make scurve` | Outside CI: an S-curve from test injection through the model at tt with noise from .noise, into build/datasheet/scurve |
 | `make generated` | Rewrites the generated files (benches/system.sp and tests/cases) from their generators |
 
-The tools are ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys and
+The tools are ngspice 45, OpenVAF, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys and
 OpenROAD with its flow scripts from the machine image, and Python 3 with
 numpy, matplotlib and pytest. `.ci/run` installs the Python packages and
 checks that the other tools are present.
@@ -213,6 +247,7 @@ when shift falls.
 | cells | one SPICE subcircuit a block, and channel.spice, the level above |
 | layout | the Magic script of the drawn core, its make rules and its plot |
 | rtl | the sequencer |
+| model | the channel's Verilog-A model and its parameters at tt |
 | benches | ngspice testbenches, their shared fixture, the sequencer's co-simulation wrapper and its reset testbench |
 | flow | the sequencer's OpenROAD flow script, its configuration and constraints |
 | icefield | Python measurements that the testbenches' post scripts run |
