@@ -12,7 +12,7 @@ xload namp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=4 nf=4 ad=3.48 as=5.22 pd=
 xlink namp vcsa vss sky130_fd_pr__res_high_po w=2.85 l=0.51                                       $ 200 ohm, where the stability testbench opens the loop; 0.51 so the drawn body keeps 0.35 um
 
 * feedback
-xcf   anode vcsa sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39                                         $ 25.06 fF
+xcf   anode vcsa sky130_fd_pr__cap_mim_m3_1 w=3.34 l=3.34                                         $ 24.36 fF, so that with its wiring it is a 24th of the drawn pole-zero array
 xrst  anode vgr vcsa vcsa sky130_fd_pr__pfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ 15 um2, W 1 um keeps drain leakage under 0.1 pA at 70 C, body on the source like the copies and the replica
 
 * pole-zero network, 24 unit copies of Cf and of the reset

@@ -66,6 +66,7 @@ proc res_type {w} { return sky130_fd_pr__res_high_po_[string map {. p} [format %
 device csa_core_reset sky130_fd_pr__pfet_01v8 {w 1 l 15 guard 0 botc 0}
 device csa_core_dummy sky130_fd_pr__pfet_01v8 {w 1 l 15 guard 0 botc 0 polycov 60 viagate 60 full_metal 0}
 device csa_core_mim sky130_fd_pr__cap_mim_m3_1 {w 3.39 l 3.39}
+device csa_core_cf sky130_fd_pr__cap_mim_m3_1 {w 3.34 l 3.34}
 device csa_core_cinj sky130_fd_pr__cap_mim_m3_1 {w 2.3 l 2.3}
 device csa_core_switch sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0}
 device csa_core_input sky130_fd_pr__pfet_01v8 [list w [expr {double($in_w) / $in_nf}] l $in_l nf $in_nf guard 0]
@@ -175,18 +176,19 @@ proc my {j} { global mim_y0 mim_dy; expr {$mim_y0 + $j * $mim_dy} }
 
 for {set i 0} {$i < 5} {incr i} {
     for {set j 0} {$j < 5} {incr j} {
-        place csa_core_mim [mx $i] [my $j]
+        place [expr {$i == 2 && $j == 2 ? "csa_core_cf" : "csa_core_mim"}] [mx $i] [my $j]
     }
 }
 
 # bottom plates (vcsa) on metal3, none in the anode's channel between columns 1 and 2
+# The straps reach into each plate by Cf's smaller margin, so they meet Cf too.
 for {set i 0} {$i < 5} {incr i} {
     for {set j 0} {$j < 5} {incr j} {
         if {$i < 4 && !($i == 1 && $j <= 2)} {
-            rect m3 [expr {[mx $i] + 2.625}] [expr {[my $j] - 0.5}] [expr {[mx [expr {$i + 1}]] - 2.625}] [expr {[my $j] + 0.5}]
+            rect m3 [expr {[mx $i] + 2.6}] [expr {[my $j] - 0.5}] [expr {[mx [expr {$i + 1}]] - 2.6}] [expr {[my $j] + 0.5}]
         }
         if {$j < 4} {
-            rect m3 [expr {[mx $i] + 1.2}] [expr {[my $j] + 1.895}] [expr {[mx $i] + 2.2}] [expr {[my [expr {$j + 1}]] - 1.895}]
+            rect m3 [expr {[mx $i] + 1.2}] [expr {[my $j] + 1.87}] [expr {[mx $i] + 2.2}] [expr {[my [expr {$j + 1}]] - 1.87}]
         }
     }
 }
