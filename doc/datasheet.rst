@@ -26,7 +26,8 @@ Block diagram
                                                                                                              clk rst_n shift sdi sdo start busy
 
 The charge-sensitive amplifier (CSA) is a folded cascode with a 48 um PMOS
-input and a 25 fF MIM feedback capacitor, reset by a pfet_01v8 in
+input and a 25 fF MIM feedback capacitor (drawn at 24.36 fF, 27.2 fF with its
+wiring in the extraction), reset by a pfet_01v8 in
 subthreshold. Its pole-zero network is 24 copies of the reset device beside
 24 copies of Cf, so the current into the shaper is 24 times the detector
 current at any leakage and temperature. Two OTA integrators make a CR-RC2

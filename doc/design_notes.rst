@@ -202,6 +202,18 @@ Analog configuration with no bench row
   margin on the extraction, with the other blocks' schematics included as
   its load and bias.
 
+Pole-zero ratio after extraction
+  After twice full scale the first extracted core took 8.0 us at tt to come
+  back within 1 % of full scale, against about 6 us for the schematic, with
+  a positive tail of about 5 mV. Extraction added 2.86 fF (11.4 %) to Cf,
+  most of it from the anode's wiring over the vcsa plate, but only 8.8 % to
+  the 24 pole-zero units, so their ratio was 23.4 instead of 24. The tail
+  shows while the reset returns a large charge quickly. Cf is now drawn at
+  3.34 um instead of 3.39 um (24.36 fF), which with its 2.82 fF of wiring
+  gives a ratio of 24.07 in the extraction, and the recovery testbench gives
+  5.0 us at tt. Every plate stays a kit MIM, so the ratio holds at both
+  capacitor corners (24.06 and 23.93 by hand).
+
 Sequencer and co-simulation
 ---------------------------
 

@@ -69,7 +69,8 @@ module icefield_channel(anode, vtp, inj, vth, shaper_out, hit, vdd, vss);
         I(slow) <+ g_state*(V(slow) + tau_slow*ddt(V(slow)) - V(charge));
         I(csa) <+ g_state*(V(csa) - (1 - slow_share)*V(fast) - slow_share*V(slow));
 
-        // pole-zero cancellation: the copies return k_cr/c_f of the charge with tau_cr
+        // pole-zero network: vcr takes k_cr of the amplifier's step and relaxes
+        // with tau_cr, and the copies carry the reset's return, which cancels
         I(cr) <+ g_state*(V(cr) + tau_cr*ddt(V(cr))
                  - k_cr*tau_cr*(ddt(V(csa)) + V(csa)/tau_reset));
 

@@ -41,9 +41,12 @@ The charge amplifier, its reset and copies, Cf and its units and the
 injection capacitor with its switches (csa_core) are drawn by
 layout/csa_core.tcl from the kit's Magic generators: the reset at the centre of
 a 5 x 5 array of its copies on one n-well tied to vcsa, inside a ring of
-dummies, and Cf at the centre of a 5 x 5 array of MIM units. The core is
-129.4 x 57.1 um (7,382 um2). Every testbench simulates its extraction
-(capacitance only), while the other blocks stay schematic.
+dummies, and Cf at the centre of a 5 x 5 array of MIM units. The anode's
+wiring over the vcsa plate adds 2.8 fF to Cf but only 2.2 fF to each unit, so
+Cf is drawn at 3.34 um (24.36 fF) against the units' 3.39 um (25.06 fF), which
+makes the extracted ratio 24.07. The core is 129.4 x 57.1 um (7,382 um2).
+Every testbench simulates its extraction (capacitance only), while the other
+blocks stay schematic.
 
 ![csa_core layout](doc/figures/csa_core_layout.png)
 
