@@ -102,8 +102,8 @@ class Tester:
         self.bursts = []
         self.cases = []
 
-    def at(self, cycle=None):
-        return (self.cycle if cycle is None else cycle) * PERIOD + SETTLE
+    def at(self):
+        return self.cycle * PERIOD + SETTLE
 
     def wait(self, cycles):
         self.cycle += cycles
@@ -242,9 +242,9 @@ def main_schedule(v_base, c_inj):
     # full scale, and a hit that lasts less than a clock period
     tester.levels(electrons=36000)
     run("full_scale", 2, 128, 2, hits=2)
-    # The short hit is the model's own at tt: 44.7 mV of vtp puts the shaper's
-    # peak 0.2 mV over the 40 mV threshold and the latch lets go within 100 ns.
-    # The band is about 0.1 mV of vtp wide, and moves if the card is refitted.
+    # 44.7 mV of vtp puts the shaper's peak about 0.3 mV over the model's trip
+    # at tt, and its latch lets go within 100 ns. The band is only 0.1 mV of
+    # vtp wide and moves when the card is refitted.
     tester.levels(vtp=0.0447)
     run("short_hit", 3, 128, 3, hits=3, short_hits=True)
 
