@@ -88,8 +88,9 @@ column.
      - minor
      - A 39-bit chain with the count first, and an update register loaded when
        shift falls that alone drives the sequencer and ptrim.
-     - The sequencer's own self-checking testbench is not built yet
-       (signoff/pending). The system testbench shifts the chain three times.
+     - seq_bench reads the 39 bits back after every case and checks that
+       ptrim holds through each shift (chain_readback, ptrim_steady). The
+       system testbench shifts the chain three times.
    * - 8
      - With tnoimod = 1 the kit reports the subthreshold reset at a fraction of
        2qI, so ENC from .noise leaves out most of the reset's parallel noise.
@@ -172,8 +173,9 @@ blocks as schematics, unless another run is named.
        through it (4 of 4 above the threshold, 0 of 4 below, ``signoff sim``
        at tt), and seq_flow times clk and hit as asynchronous clocks (0
        route violations, setup slack 36.267 ns and hold slack 0.212 ns at
-       worst over the slow and fast corners). The short, early and fast hit
-       cases wait for the sequencer's own testbench (signoff/pending).
+       worst over the slow and fast corners). seq_bench counts hits of 71 ns
+       (short_hit), a hit held high by a baseline above the threshold
+       (hit_held_high) and a 36,000-electron hit (full_scale).
    * - 14
      - The CPU estimate had not been recounted after the first cut. Every
        shape testbench now adds a trim search of four transients.

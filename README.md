@@ -153,6 +153,53 @@ The slow-passive crossing first peaked at 1.3016 us, which shortened the
 shaper's resistors by 3 %, and the test pulse first read 5 to 8 % high until
 its charge counted the drawn capacitor's edge (doc/design_notes.rst).
 
+### Sequencer testbench
+
+The seq_bench testbench (icefield/seq_bench.py) runs the sequencer in ngspice
+through d_cosim and Icarus, behind the kit cells of
+benches/sequencer_cosim.spice, around the channel's Verilog-A model with the
+card of model/channel_tt.spice. The tester's pins are driven through 1 kOhm
+and 5 fF with 2 ns edges, the threshold through 10 kOhm and vtp through
+1 kOhm, and the fixture's detector adds charge where a case needs it. Every
+case is checked for its injections, the length of busy in clock cycles, the
+hits it should give, the 39 bits read back on sdo at the next shift and ptrim
+held through that shift. The testbench prints one line a case and the number
+of failed cases.
+
+| Case | Stimulus | Expected |
+|---|---|---|
+| above_threshold, below_threshold | 10,000 electrons against 40 and 250 mV over the baseline | 3 of 3, 0 of 2 |
+| n_pulses_0, n_pulses_1 | 0 and 1 pulses | no busy and 0, 128 cycles and 1 |
+| spacing_clamped | spacing 40 | 128 cycles a pulse |
+| chain_readback | 3 pulses, spacing 129, ptrim 2 | every field back on sdo |
+| ptrim_steady | ptrim 2 to 1 | both bits held until shift falls |
+| start_while_busy | a second start 200 cycles into a run of 3 | one run of 384 cycles |
+| two_starts | two starts after one shift | two runs of 256 cycles, count 2 |
+| detector_outside_window | detector charge 30 and 108 cycles into each period | 2 of 2, 6 hits |
+| detector_in_window | a second hit from the detector 25 cycles into each window | 2 of 2, 4 hits |
+| detector_alone | no test charge, detector charge in two of three windows | 2 |
+| full_scale | 36,000 electrons | 2 of 2 |
+| short_hit | vtp 44.7 mV, hits of 71 ns | 3 of 3, every hit under 100 ns |
+| hit_held_high | threshold 200 mV under the baseline | 2 of 2, hit never falls |
+| reset_mid_run | rst_n low 350 cycles into a run of 4 | busy ends, count and chain read 0 |
+| n_pulses_1023_first_16 | 1023 pulses at spacing 128, read after 16 | count 16, run still going |
+
+The kit cells cost about 35 ms of CPU a clock cycle, so a whole run of 1023
+pulses at the shortest spacing (131,000 cycles) would take more than an hour.
+The testbench therefore runs the first 18 periods of such a run, reads the
+count of 16 over the chain between two windows without stopping the run, and
+ends it with rst_n. The end of a 1023-pulse run, with the count at 1023 and
+busy falling, is not simulated with the kit cells. The two decks run side by
+side, one thread each, in about 5 minutes of wall time and 6 of CPU. The planted
+fault (tests/faults/sequencer_counts_every_hit.patch) counts every rising edge
+of the synchronised hit during a run.
+
+The short hit depends on the model's latch, which lets go within 100 ns only
+when the shaper's peak is less than about 0.3 mV over its trip (vth plus
+the fitted offset). That
+band is 0.1 mV of vtp wide at tt and must be found again when the card is
+refitted.
+
 ## Using it
 
 The checks need `signoff`, the project's sign-off tool, as installed on the
