@@ -170,7 +170,71 @@ def run_cycles(n_pulses, spacing):
     return n_pulses * period_of(spacing)
 
 
-def main_schedule(v_base, c_inj):
+def hit_width_deck(vtp, threshold, v_base, root):
+    """The model alone, one injection at vtp against a threshold over the baseline."""
+    rise, fall = 1e-6, 1e-6 + INJECT_CYCLES * PERIOD
+    return "\n".join([
+        "short_hit_search: the channel model alone, one test injection",
+        f".include {os.path.join(root, MODEL_CARD)}",
+        ".param vdd=1.8",
+        "vdd vdd 0 {vdd}",
+        f"vvth nvth 0 {v_base + threshold:.6f}",
+        "rvth nvth vth 10k",
+        f"vvtp nvtp 0 {vtp:.7f}",
+        "rvtp nvtp vtp 1k",
+        f"vinj ninj 0 pwl(0 0 {rise:g} 0 {rise + EDGE:g} {{vdd}} {fall:g} {{vdd}} {fall + EDGE:g} 0)",
+        "rinj ninj inj 1k",
+        "cdet anode 0 200f",
+        "ileak anode 0 0.4p",
+        "nch anode vtp inj vth shaper_out hit vdd 0 icefield",
+        "cload shaper_out 0 1p",
+        "chit hit 0 10f",
+        ".control",
+        "save v(hit)",
+        f"tran 1n {fall + 6e-6:g} 0 1n",
+        "write short_hit_search.raw v(hit)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def hit_width(folder, vtp, threshold, v_base, root, supply):
+    with open(os.path.join(folder, "short_hit_search.sp"), "w") as handle:
+        handle.write(hit_width_deck(vtp, threshold, v_base, root))
+    with open(os.path.join(folder, "short_hit_search.log"), "w") as log:
+        code = subprocess.run(["ngspice", "-b", "short_hit_search.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise BenchError(f"the short-hit search's ngspice failed ({code})")
+    traces = read_raw(os.path.join(folder, "short_hit_search.raw"), ["v(hit)"])
+    hits = high_intervals(traces["time"], traces["v(hit)"], supply / 2, traces["time"][0], traces["time"][-1])
+    return sum(fall - rise for rise, fall in hits)
+
+
+def short_hit_vtp(folder, threshold, v_base, c_inj, root, supply, target=60e-9):
+    """vtp whose hit lasts about target, by bisection on the model alone.
+
+    Near the threshold the hit's width grows from nothing over a fraction of
+    a millivolt of vtp, and that band moves whenever the card is refitted,
+    so it is found again in every run."""
+    low, high = 0.5 * threshold / 11e-6 * ELECTRON / c_inj, 2.0 * threshold / 11e-6 * ELECTRON / c_inj
+    if hit_width(folder, low, threshold, v_base, root, supply) >= target:
+        raise BenchError(f"a hit already at vtp {low:.4f} V, below the search")
+    if hit_width(folder, high, threshold, v_base, root, supply) < target:
+        raise BenchError(f"no hit of {target:g} s at vtp {high:.4f} V, above the search")
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if hit_width(folder, middle, threshold, v_base, root, supply) < target:
+            low = middle
+        else:
+            high = middle
+    width = hit_width(folder, high, threshold, v_base, root, supply)
+    if not 0 < width < SHORT_HIT:
+        raise BenchError(f"the search ended on a hit of {width:g} s")
+    return high, width
+
+
+def main_schedule(v_base, c_inj, short_vtp):
     tester = Tester(v_base, c_inj)
     tester.wait(1)
     tester.reset()
@@ -242,10 +306,7 @@ def main_schedule(v_base, c_inj):
     # full scale, and a hit that lasts less than a clock period
     tester.levels(electrons=36000)
     run("full_scale", 2, 128, 2, hits=2)
-    # 44.7 mV of vtp puts the shaper's peak about 0.3 mV over the model's trip
-    # at tt, and its latch lets go within 100 ns. The band is only 0.1 mV of
-    # vtp wide and moves when the card is refitted.
-    tester.levels(vtp=0.0447)
+    tester.levels(vtp=short_vtp)
     run("short_hit", 3, 128, 3, hits=3, short_hits=True)
 
     # a baseline above the threshold holds hit high, and every pulse counts
@@ -290,6 +351,22 @@ def long_schedule(v_base, c_inj, periods=16):
     tester.case(f"n_pulses_1023_first_{periods}", begin, burst, periods + 3,
                 [(periods + 2) * MIN_SPACING + 120], hits=periods + 3)
     tester.wait(10)
+    return tester
+
+
+def full_schedule(v_base, c_inj):
+    """A whole run of 1023 at the shortest spacing, and its count read back."""
+    tester = Tester(v_base, c_inj)
+    tester.wait(1)
+    tester.reset()
+    tester.levels(threshold=0.04, electrons=10000)
+    tester.load(1, 1023, 128, 1, 0)
+    begin = tester.cycle
+    tester.pulse_start()
+    tester.wait(run_cycles(1023, 128) + 10)
+    tester.case("n_pulses_1023", begin, None, 1023, [run_cycles(1023, 128)], hits=1023)
+    tester.cases[-1]["burst"] = tester.load(0, 0, 0, 1, 1023)
+    tester.wait(5)
     return tester
 
 
@@ -540,9 +617,14 @@ def main():
 
     try:
         card = card_parameters(os.path.join(root, MODEL_CARD))
-        runs = {"seq_main": main_schedule(card["v_base"], card["c_inj"]),
-                "seq_long": long_schedule(card["v_base"], card["c_inj"])}
-    except (BenchError, OSError) as error:
+        if "--full" in sys.argv[1:]:
+            runs = {"seq_full": full_schedule(card["v_base"], card["c_inj"])}
+        else:
+            short_vtp, width = short_hit_vtp(folder, 0.04, card["v_base"], card["c_inj"], root, supply)
+            print(f"# short hit: vtp {short_vtp * 1e3:.4f} mV gives a hit of {width * 1e9:.1f} ns on the model alone")
+            runs = {"seq_main": main_schedule(card["v_base"], card["c_inj"], short_vtp),
+                    "seq_long": long_schedule(card["v_base"], card["c_inj"])}
+    except (BenchError, OSError, measure.MeasurementError) as error:
         print(f"seq_bench: {error}", file=sys.stderr)
         return 1
 
