@@ -175,7 +175,7 @@ blocks as schematics, unless another run is named.
        through it (4 of 4 above the threshold, 0 of 4 below, ``signoff sim``
        at tt), and seq_flow times clk and hit as asynchronous clocks (0
        route violations, setup slack 36.267 ns and hold slack 0.212 ns at
-       worst over the slow and fast corners). seq_bench counts hits of 71 ns
+       worst over the slow and fast corners). seq_bench counts hits of about 60 ns
        (short_hit), a hit held high by a baseline above the threshold
        (hit_held_high) and a 36,000-electron hit (full_scale).
    * - 14

@@ -161,13 +161,13 @@ following the well that vcsa drives (doc/design_notes.rst).
 `make linewidth` runs the model fitted at tt under a 122 keV line (27,600
 electrons) with 2,000 seeded Poisson arrivals at 12.5 kHz, finds each pulse
 height in Python and adds the ENC of the noise testbench at tt in quadrature.
-It was run on 2026-12-22: the line is 101 e- (449 eV) FWHM at 0.4 pA and
-109 e- (481 eV) at 20 pA. Pile-up merged 38 of the 2,000 events and moved 63
-heights by more than 2 %, and it widens the line's core by only 0.2 e-. It
-is an estimate because the model is noiseless. `make scurve` steps the test
-charge through the model with a seeded trrandom noise current scaled to the
-ENC, and gives a width of 47.1 e- against 43.1 e- of ENC at 0.4 pA. Both are
-plotted in doc/datasheet.rst.
+It was run on 2026-12-22 on the extracted core's fit: the line is 99 e-
+(439 eV) FWHM at 0.4 pA and 107 e- (472 eV) at 20 pA. Pile-up merged 38 of
+the 2,000 events and moved 63 heights by more than 2 %, and it widens the
+line's core by only 0.2 e-. It is an estimate because the model is noiseless.
+`make scurve` steps the test charge through the model with a seeded trrandom
+noise current scaled to the ENC, and gives a width of 44.9 e- against 42.2 e-
+of ENC at 0.4 pA. Both are plotted in doc/datasheet.rst.
 
 ### Crossings
 
@@ -212,26 +212,26 @@ of failed cases.
 | detector_in_window | a second hit from the detector 25 cycles into each window | 2 of 2, 4 hits |
 | detector_alone | no test charge, detector charge in two of three windows | 2 |
 | full_scale | 36,000 electrons | 2 of 2 |
-| short_hit | vtp 44.7 mV, hits of 71 ns | 3 of 3, every hit under 100 ns |
+| short_hit | vtp found on the model alone for a 60 ns hit (43.9 mV at this card) | 3 of 3, every hit under 100 ns |
 | hit_held_high | threshold 200 mV under the baseline | 2 of 2, hit never falls |
 | reset_mid_run | rst_n low 350 cycles into a run of 4 | busy ends, count and chain read 0 |
 | n_pulses_1023_first_16 | 1023 pulses at spacing 128, read after 16 | count 16, run still going |
 
 The kit cells cost about 35 ms of CPU a clock cycle, so a whole run of 1023
-pulses at the shortest spacing (131,000 cycles) would take more than an hour.
-The testbench therefore runs the first 18 periods of such a run, reads the
-count of 16 over the chain between two windows without stopping the run, and
-ends it with rst_n. The end of a 1023-pulse run, with the count at 1023 and
-busy falling, is not simulated with the kit cells. The two decks run side by
-side, one thread each, in about 5 minutes of wall time and 6 of CPU. The planted
-fault (tests/faults/sequencer_counts_every_hit.patch) counts every rising edge
-of the synchronised hit during a run.
+pulses at the shortest spacing (131,000 cycles) takes more than an hour. In
+CI the testbench runs the first 18 periods of such a run, reads the count of
+16 over the chain between two windows without stopping the run, and ends it
+with rst_n. The whole run, with the count reaching 1023 and busy falling, is
+`make seq-full` (benches/seq_full.toml, outside CI). The two decks of the CI
+testbench run side by side, one thread each, in about 5 minutes of wall time.
+The planted fault (tests/faults/sequencer_counts_every_hit.patch) counts
+every rising edge of the synchronised hit during a run.
 
 The short hit depends on the model's latch, which lets go within 100 ns only
-when the shaper's peak is less than about 0.3 mV over its trip (vth plus
-the fitted offset). That
-band is 0.1 mV of vtp wide at tt and must be found again when the card is
-refitted.
+when the shaper's peak is a fraction of a millivolt over its trip (vth plus
+the fitted offset). That band of vtp moves whenever the card is refitted, so
+the testbench first finds, by bisection on the model alone, the vtp whose hit
+lasts 60 ns, and prints it.
 
 ## Using it
 
