@@ -37,6 +37,14 @@ def _window(time, start, stop, what):
     return inside
 
 
+def _windowed(time, source, output, start, stop, what):
+    """A source and its output inside a window, each taken from its rest at the start."""
+    time, source, output = _trace(time, source, output)
+    inside = _window(time, start, stop, what)
+    time, source, output = time[inside], source[inside], output[inside]
+    return time, source - source[0], output - output[0]
+
+
 def lowpass(time, signal, tau):
     """First-order response, from rest, to a signal taken as linear between samples."""
     output = np.empty_like(signal)
@@ -92,11 +100,7 @@ def _check_residual(rms, target, what, limit=RESIDUAL_LIMIT):
 
 def fit_lowpass(time, source, output, start, stop, low=1e-9, high=1e-4, what="first-order stage"):
     """Gain and time constant of output = gain x lowpass(source), both taken from their rest at start."""
-    time, source, output = _trace(time, source, output)
-    inside = _window(time, start, stop, what)
-    time, source, output = time[inside], source[inside], output[inside]
-    source = source - source[0]
-    output = output - output[0]
+    time, source, output = _windowed(time, source, output, start, stop, what)
 
     def cost(tau):
         return _gains([lowpass(time, source, tau)], output)[1]
@@ -157,11 +161,7 @@ def _grid_pair(cost, low, high, points=24):
 
 def fit_two_poles(time, source, output, start, stop, low=2e-9, high=1e-4, what="two-pole stage"):
     """Gain and time constants of output = gain x lowpass(lowpass(source, fast), main), main >= fast."""
-    time, source, output = _trace(time, source, output)
-    inside = _window(time, start, stop, what)
-    time, source, output = time[inside], source[inside], output[inside]
-    source = source - source[0]
-    output = output - output[0]
+    time, source, output = _windowed(time, source, output, start, stop, what)
 
     def response(main, fast):
         return lowpass(time, lowpass(time, source, fast), main)

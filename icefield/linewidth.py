@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from icefield import measure, spectrum
+from icefield import command, measure, spectrum
 
 ELECTRON = 1.602177e-19
 PAIR_ENERGY_EV = 4.42
@@ -28,7 +28,6 @@ START = 20e-6
 DRIFT = 100e-9
 EDGE = 2e-9
 TAIL = 40e-6
-MODEL_LIBRARY = "build/model/channel.osdi"
 
 
 def detector_pwl(arrivals, charge):
@@ -93,7 +92,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     card, enc_files, folder = os.path.abspath(argv[0]), argv[1:-1], argv[-1]
-    library = os.path.abspath(MODEL_LIBRARY)
+    library = os.path.abspath(command.MODEL_LIBRARY)
     for path in [card, library, *enc_files]:
         if not os.path.exists(path):
             print(f"linewidth: {path} is missing", file=sys.stderr)
@@ -102,8 +101,7 @@ def main(argv):
 
     arrivals = spectrum.poisson_arrivals(RATE, EVENTS, SEED, START)
     stop = float(arrivals[-1] + TAIL)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nset norefvalue\nset numdgt=12\nosdi {library}\n")
+    command.write_spiceinit(folder, os.getcwd(), kit=False, lines=["set norefvalue", "set numdgt=12"])
     with open(os.path.join(folder, "linewidth.sp"), "w") as handle:
         handle.write(deck(card, detector_pwl(arrivals, LINE_ELECTRONS), stop))
     with open(os.path.join(folder, "linewidth.log"), "w") as log:

@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from icefield import fit, measure
+from icefield import command, fit, measure
 
 ELECTRON = 1.602177e-19
 CHARGE = 10000
@@ -13,7 +13,6 @@ ARRIVAL = 20e-6
 DRIFT = 100e-9
 INJECT_EDGE = 420e-6
 VTP_LEVEL = 0.3
-MODEL_LIBRARY = "build/model/channel.osdi"
 
 BLOCK_DECKS = {
     "channel": "benches/model_channel.sp",
@@ -161,23 +160,12 @@ def model_card(parameters):
 def main():
     root = os.getcwd()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"model: signoff environment missing or unreadable ({error})", file=sys.stderr)
+        signoff = command.environment("dir", "header", "netlist", "vdd")
+        folder, header, netlist, supply = signoff["dir"], signoff["header"], signoff["netlist"], signoff["vdd"]
+        command.write_spiceinit(folder, root)
+    except command.CommandError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
-    library = os.path.join(root, MODEL_LIBRARY)
-    if not os.path.exists(library):
-        print(f"model: {MODEL_LIBRARY} not built (make model)", file=sys.stderr)
-        return 2
-
-    # A command's ngspice gets no start-up file from signoff. The kit's models
-    # need the HSPICE-compatible behaviour, and one thread keeps runs repeatable.
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-                     f"osdi {library}\n")
 
     try:
         log = simulate("model_channel", BLOCK_DECKS["channel"], root, folder, header, netlist)

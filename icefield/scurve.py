@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from icefield import linewidth, measure
+from icefield import command, linewidth, measure
 
 ELECTRON = 1.602177e-19
 CLOCK = 100e-9
@@ -29,7 +29,6 @@ CALIBRATION_TIME = 400e-6
 START = 20e-6
 POINTS = np.arange(-6, 13)
 POINT_STEP_SIGMA = 0.6
-MODEL_LIBRARY = "build/model/channel.osdi"
 
 
 def read_card(path):
@@ -73,9 +72,8 @@ def deck(card, vtp, vth, pulses, noise_sigma, stop):
 def simulate(folder, name, text, seed):
     run = os.path.join(folder, name)
     os.makedirs(run, exist_ok=True)
-    with open(os.path.join(run, ".spiceinit"), "w") as handle:
-        handle.write(f"set num_threads=1\nset norefvalue\nset numdgt=12\nset rndseed={seed}\n"
-                     f"osdi {os.path.abspath(MODEL_LIBRARY)}\n")
+    command.write_spiceinit(run, os.getcwd(), kit=False,
+                            lines=["set norefvalue", "set numdgt=12", f"set rndseed={seed}"])
     with open(os.path.join(run, "scurve.sp"), "w") as handle:
         handle.write(text)
     with open(os.path.join(run, "scurve.log"), "w") as log:
@@ -122,7 +120,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     card, enc_file, folder = os.path.abspath(argv[0]), argv[1], argv[2]
-    for path in [card, enc_file, MODEL_LIBRARY]:
+    for path in [card, enc_file, command.MODEL_LIBRARY]:
         if not os.path.exists(path):
             print(f"scurve: {path} is missing", file=sys.stderr)
             return 2

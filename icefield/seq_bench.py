@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from icefield import measure
+from icefield import command, measure
 
 PERIOD = 100e-9
 SETTLE = 10e-9          # tester drives its pins 10 ns after the falling clock edge
@@ -23,7 +23,6 @@ DETECTOR_DRIFT = 100e-9
 ELECTRON = 1.602177e-19
 SHORT_HIT = 100e-9
 
-MODEL_LIBRARY = "build/model/channel.osdi"
 MODEL_CARD = "model/channel_tt.spice"
 SEQUENCER = "build/sequencer.vvp"
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -331,8 +330,8 @@ def main_schedule(v_base, c_inj, short_vtp):
     return tester
 
 
-def long_schedule(v_base, c_inj, periods=16):
-    """The first periods of a run of 1023 at the shortest spacing, read back without stopping it."""
+def start_1023(v_base, c_inj):
+    """A tester that has started a run of 1023 at the shortest spacing, and the run's first cycle."""
     tester = Tester(v_base, c_inj)
     tester.wait(1)
     tester.reset()
@@ -340,6 +339,12 @@ def long_schedule(v_base, c_inj, periods=16):
     tester.load(1, 1023, 128, 1, 0)
     begin = tester.cycle
     tester.pulse_start()
+    return tester, begin
+
+
+def long_schedule(v_base, c_inj, periods=16):
+    """The first periods of a run of 1023 at the shortest spacing, read back without stopping it."""
+    tester, begin = start_1023(v_base, c_inj)
 
     # The count is read between windows, 115 cycles into a period, and the
     # same configuration goes back in, which leaves the run going.
@@ -356,13 +361,7 @@ def long_schedule(v_base, c_inj, periods=16):
 
 def full_schedule(v_base, c_inj):
     """A whole run of 1023 at the shortest spacing, and its count read back."""
-    tester = Tester(v_base, c_inj)
-    tester.wait(1)
-    tester.reset()
-    tester.levels(threshold=0.04, electrons=10000)
-    tester.load(1, 1023, 128, 1, 0)
-    begin = tester.cycle
-    tester.pulse_start()
+    tester, begin = start_1023(v_base, c_inj)
     tester.wait(run_cycles(1023, 128) + 10)
     tester.case("n_pulses_1023", begin, None, 1023, [run_cycles(1023, 128)], hits=1023)
     tester.cases[-1]["burst"] = tester.load(0, 0, 0, 1, 1023)
@@ -598,22 +597,14 @@ def write_plan(path, tester):
 def main():
     root = os.getcwd()
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"seq_bench: signoff environment missing or unreadable ({error})", file=sys.stderr)
+        signoff = command.environment("dir", "header", "vdd")
+        folder, header, supply = signoff["dir"], signoff["header"], signoff["vdd"]
+        if not os.path.exists(os.path.join(root, SEQUENCER)):
+            raise command.CommandError(f"{SEQUENCER} not built (make rtl)")
+        command.write_spiceinit(folder, root)
+    except command.CommandError as error:
+        print(f"seq_bench: {error}", file=sys.stderr)
         return 2
-    for needed, rule in ((MODEL_LIBRARY, "make model"), (SEQUENCER, "make rtl")):
-        if not os.path.exists(os.path.join(root, needed)):
-            print(f"seq_bench: {needed} not built ({rule})", file=sys.stderr)
-            return 2
-
-    # A command's ngspice gets no start-up file from signoff. The kit's cells
-    # need the HSPICE-compatible behaviour, and one thread keeps runs repeatable.
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
-                     f"osdi {os.path.join(root, MODEL_LIBRARY)}\n")
 
     try:
         card = card_parameters(os.path.join(root, MODEL_CARD))
