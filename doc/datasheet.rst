@@ -6,7 +6,7 @@ SKY130. It turns the charge of an X-ray (0 to 36,000 electrons, 160 keV at
 4.42 eV a pair) into a semi-Gaussian pulse that peaks about 1.05 us after the
 charge arrives, compares it with a threshold, and lets a production tester
 inject charge and count hits without a radioactive source. It resolves
-charge to 43 e- rms at nominal leakage (46 e- at 20 pA) and takes 136 uW.
+charge to 42 e- rms at nominal leakage (45 e- at 20 pA) and takes 136 uW.
 
 Every figure below names the run that made it and says whether it comes from
 the extracted core (csa_core drawn and extracted, capacitance only, the other
@@ -123,7 +123,7 @@ Ports
      - shaper baseline reference, for the threshold DAC
    * - shaper_out
      - out
-     - semi-Gaussian output, 11.6 uV per electron at tt, through 100 kOhm
+     - semi-Gaussian output, 11.9 uV per electron at tt, through 100 kOhm
    * - hit
      - out
      - discriminator output at vdd levels, through a kit buffer
@@ -206,45 +206,45 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - Source
    * - ENC, 20 pA (e- rms)
      - 120 (stretch 60 at tt)
-     - 46.2
-     - 44.5
-     - 50.9
+     - 45.3
+     - 43.7
+     - 49.8
      - extracted, noise testbench, CI
    * - ENC, 0.4 pA (e- rms)
      -
-     - 43.1
-     - 41.0
-     - 48.2
-     - extracted, noise testbench, make datasheet-runs
+     - 42.2
+     - 40.1
+     - 47.1
+     - extracted, noise testbench, ``make datasheet-runs``
    * - INL, 0 to 36,000 e- (% FS)
      - 1
-     - 0.042
-     - 0.058
-     - 0.072
+     - 0.049
+     - 0.065
+     - 0.080
      - extracted, linearity testbench, CI
    * - Gain (uV per e-)
      -
-     - 11.56
-     - 11.48
-     - 10.82
+     - 11.87
+     - 11.78
+     - 11.11
      - extracted, linearity testbench, CI
-   * - Peaking time, 0.4 and 20 pA (us)
+   * - Peaking time, 0.4 pA (us)
      - 0.8 to 1.3
      - 1.065
      - 1.175
-     - 1.002
-     - extracted, pulse testbench, CI
+     - 1.003
+     - extracted, pulse testbench, CI (within 0.001 us at 20 pA)
    * - Undershoot after 20,000 e- (% of peak)
      - 3
      - 0
+     - 0.003
      - 0
-     - 0
-     - extracted, pulse testbench, CI (0.21 at worst over 20 mismatch samples at tt)
+     - extracted, pulse testbench, CI (0.38 at worst over 20 mismatch samples at tt)
    * - Test-mode gain error (%)
      - 5
-     - 0.17
-     - 0.01
-     - 0.87
+     - 0.31
+     - 0.08
+     - 1.10
      - extracted, testpulse testbench, CI
    * - Power at 1.8 V, 27 C (uW)
      - 200
@@ -260,31 +260,43 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - extracted, system testbench, CI
    * - CSA phase margin (deg)
      - 50
-     - 87.4
-     - 86.9
-     - 87.9
+     - 87.6
+     - 87.0
+     - 88.1
      - extracted, loops testbench, CI
    * - INT1 and INT2 phase margin, worst code (deg)
      - 50
      - 82.5, 87.7
-     - see CI
+     - 84.9, 89.5
      - 80.3, 85.5
      - extracted, loops testbench, CI
    * - Bias and baseline start-up (us)
      - 20 and 200
      - 9.6, 116
      - 10.8, 130
-     - see CI
+     - 9.2, 126
      - extracted, startup testbench, CI
    * - Model peak against the transistors, 10,000 e- (%)
      - 3
      - 1.41
      - 1.54
-     - 1.27
+     - 1.28
      - model against extracted, model testbench, CI
+   * - Recovery after 72,000 e- to 1 % of full scale (us)
+     -
+     - 5.0
+     - 5.0
+     - 6.4
+     - extracted, recovery testbench, ``make datasheet-runs``
+   * - Supply step of 10 mV referred to the input (e-)
+     -
+     - 16,016
+     - 16,419
+     - 15,680
+     - extracted, supply testbench, ``make datasheet-runs``
    * - Threshold dispersion before trim (e- rms, stretch)
      - 250
-     - 553
+     - 536
      -
      -
      - extracted, threshold testbench, 30 samples, CI (unmet)
@@ -326,9 +338,9 @@ leakage. The rest is set by the shaper's resistors and the OTAs.
 S-curve from test injection through the model at tt (``make scurve``), 100
 injections a point, with vth 0.1 V above the baseline. Noise enters as a
 seeded trrandom current at the anode, scaled in a calibration run so that
-the shaper output carries the 43.1 e- ENC of the noise testbench at 0.4 pA.
-The erf fit gives a threshold of 8,810 e- against 8,728 e- set by vth, and a
-width of 47.1 e-. The threshold sits about 80 e- above its static value
+the shaper output carries the 42.2 e- ENC of the noise testbench at 0.4 pA.
+The erf fit gives a threshold of 8,599 e- against 8,501 e- set by vth, and a
+width of 44.9 e-. The threshold sits about 100 e- above its static value
 because the discriminator needs some overdrive to switch within the pulse.
 
 .. image:: figures/line_122kev.png
@@ -348,11 +360,11 @@ off the line. The core width from pile-up is 0.2 e-.
      - ENC (e- rms)
      - Line width, FWHM
    * - 0.4 pA
-     - 43.1
-     - 101 e-, 449 eV (0.37 % at 122 keV)
+     - 42.2
+     - 99 e-, 439 eV (0.36 % at 122 keV)
    * - 20 pA
-     - 46.2
-     - 109 e-, 481 eV (0.39 %)
+     - 45.3
+     - 107 e-, 472 eV (0.39 %)
 
 .. image:: figures/csa_core_layout.png
 
@@ -363,11 +375,11 @@ Integration notes
 
 Supply
   The input device's source sits on vdd, so the supply is an input of the
-  channel. A 10 mV step on vdd gives a shaper excursion equal to 16,056
-  electrons at tt (16,464 at ss_cold, 15,714 at ff_hot, extracted, supply
+  channel. A 10 mV step on vdd gives a shaper excursion equal to 16,016
+  electrons at tt (16,419 at ss_cold, 15,680 at ff_hot, extracted, supply
   testbench), so a step of 60 uV already looks like 100 electrons. White noise
-  on vdd of 12.5 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the ENC at tt
-  (12.3 at ss_cold, 13.7 at ff_hot). The channel needs its own quiet, filtered
+  on vdd of 12.3 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the ENC at tt
+  (12.1 at ss_cold, 13.5 at ff_hot). The channel needs its own quiet, filtered
   analog supply, kept apart from the logic's, with digital activity held off
   it during a measurement. Once settled, the baseline follows vdd almost one
   for one (9.95 mV for 10 mV), with a time constant of about 30 us.
@@ -377,19 +389,16 @@ Threshold
   the discriminator's input pair, whose Miller capacitance sits on vth, and a
   large pulse moves vth by about 2 mV through a 10 kOhm source. The threshold
   DAC therefore needs an output impedance well under 1 kOhm or a local
-  capacitor. Before trim the threshold scatters by 553 e- rms from pixel to
-  pixel, mostly from the shaper's baseline (529 e-, 6.1 mV), so a
+  capacitor. Before trim the threshold scatters by 536 e- rms from pixel to
+  pixel, mostly from the shaper's baseline (506 e-, 6.0 mV), so a
   per-pixel trim DAC is needed to reach the 250 e- stretch figure.
 
 Recovery
   After twice full scale (72,000 electrons) the output is back within 1 % of
-  full scale of its baseline after 8.0 us at tt, 5.0 us at ss_cold and
-  7.3 us at ff_hot (extracted, recovery testbench). The first cut needed
-  about 6 us. The difference is a positive tail of about 5 mV from 5 to 8 us,
-  and its likely cause is the drawn core: extraction adds 11.4 % to Cf but
-  only 8.8 % to the 24 pole-zero capacitors, so their ratio is 23.4 instead of
-  24, and the mismatch shows while the reset returns a large charge quickly.
-  At full scale the tail is about 0.6 mV.
+  full scale of its baseline after 5.0 us at tt, 5.0 us at ss_cold and
+  6.4 us at ff_hot (extracted, recovery testbench). The pole-zero ratio
+  decides this. Before Cf was drawn smaller to make up for its wiring, the
+  extracted ratio was 23.4 and the recovery took 8.0 us at tt.
 
 Area
   The drawn core is 7,382 um2. The shaper, discriminator and bias are not
@@ -398,13 +407,11 @@ Area
 Open points
 -----------
 
-- The threshold dispersion stretch figure (250 e- rms) is not met: 553 e-
+- The threshold dispersion stretch figure (250 e- rms) is not met: 536 e-
   rms before trim.
 - Only csa_core is drawn. The shaper, discriminator and bias are simulated
   as schematics with estimated wire loads.
 - The line width and the S-curve come from the model with noise added from
   .noise, because ngspice devices are silent in transient. They are
   estimates.
-- The recovery tail after overload comes from the drawn pole-zero ratio and
-  is not repaired.
 - The 4 x 4 pixel cluster with its shared threshold-trim DAC is a later stage.

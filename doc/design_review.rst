@@ -149,9 +149,10 @@ blocks as schematics, unless another run is named.
      - No gain split. The noise repair is the folding sink, the bias filters
        and the OTAs, and every resistor stays built of units, so the
        testbenches see their distributed capacitance.
-     - noise.enc_e with its shares (46.2 e- at tt and 20 pA, of which the
-       shaper resistors 35.0), and the linearity headroom at every corner
-       (shaper_out at least 0.42 V below vdd at 36,000 electrons).
+     - noise.enc_e with its shares (45.3 e- at tt and 20 pA in the CI run,
+       of which the shaper resistors 34.0), and the linearity headroom at
+       every corner (shaper_out at least 0.41 V below vdd at 36,000
+       electrons).
    * - 12
      - With the core drawn, every testbench simulates its extraction, so a
        planted slip in cells/csa_core.spice alone leaves the extracted copies
@@ -218,17 +219,17 @@ gives the same figure on the repaired schematic.
        source, every copy of vbn_csa is degenerated alike, the cascode bias
        is filtered, and the OTAs have standard-Vt pairs and degenerated
        mirror loads.
-     - noise.enc_e: 46.2 e- at tt (sink 8.6, input 12.9, OTAs 14.1, bias
-       10.8). The bias share now comes mostly from the constant-gm core
-       through the discriminator's input pair.
+     - noise.enc_e: 45.3 e- at tt in the CI run (sink 8.5, input 12.8, OTAs
+       13.7, bias 10.5). The bias share now comes mostly from the
+       constant-gm core through the discriminator's input pair.
    * - Shaper baseline 19.4 mV rms against vbl over 20 samples at tt
        (1,640 e-), from lvt pairs of 20 um2.
      - major
      - Standard-Vt PMOS pairs of 40 um2 in both OTAs, degenerated mirror
        loads, and a discriminator pair of 180 um2.
-     - threshold.threshold_e over 30 samples: 553 e- rms, of which the
-       baseline 529 (6.1 mV) and the comparator 58 (0.67 mV). The 250 e-
-       stretch stays unmet, and its cause is the baseline.
+     - threshold.threshold_e over 30 samples in the CI run: 536 e- rms, of
+       which the baseline 506 (6.0 mV) and the comparator 58 (0.68 mV). The
+       250 e- stretch stays unmet, and its cause is the baseline.
    * - Untrimmed peaking 1.358 us at ss_cold.
      - blocker
      - ptrim units on vcr, C1 and C2, and the code search in every shape

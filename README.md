@@ -54,48 +54,49 @@ blocks stay schematic.
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run`
 on both configurations) in a clean clone on 2026-12-22 with signoff 1.6c and
-ngspice 45, on the
-extracted csa_core with the other blocks as schematics. signoff labels these
-rows "met on the schematic" because four blocks have no layout. The tt column
-is the typical corner (1.8 V, 27 C). The next column is the worst over tt,
-ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 70 C, res
-and cap low), including the fixed-seed mismatch samples where the row has
-them. The first-cut column is the schematic figure of the previous release at
-tt, for comparison.
+ngspice 45, on the extracted csa_core with the other blocks as schematics.
+signoff labels these rows "met on the schematic" because four blocks have no
+layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
+cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), each at its own trim
+code (1, 0 and 3). Where a row has mismatch samples, the worst of them is given
+beside the corner figure.
 
-| Row | Testbench figure | Limit | tt | Worst of the CI corners | First cut, tt | Status |
+| Row | Testbench figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 46.2 | 50.9 (ff_hot) | 55.9 | met |
-| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.042 | 0.072 (ff_hot) | 0.028 | met |
-| Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.065 (code 1) | 1.175 (ss_cold, code 0), 1.001 (ff_hot, code 3) | 1.114 | met |
-| Undershoot, 20,000 e- | pulse.undershoot_pct | at most 3 % | 0.0 | 0.21 (one of 20 samples) | 0.0 | met |
-| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.17 | 0.87 (ff_hot) | 0.16 | met |
-| Power at 1.8 V, 27 C | power.total_uw | at most 200 uW | 135.7 | tt only | 146.7 | met |
-| Whole channel, counts | system.count_error | 0 | 0 (4 of 4 above, 0 of 4 below) | 0 | 0 | met |
-| CSA phase margin | loops.csa_pm_deg | at least 50 deg | 87.4 | 86.9 (ss_cold) | 90.9 | met |
-| INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 82.5 | 80.3 (ff_hot) | 65.6 | met |
-| INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.7 | 85.5 (ff_hot) | 72.1 | met |
-| Bias start-up | startup.bias_settle_us | at most 20 us | 9.6 | 10.8 (ss_cold) | 9.6 | met |
-| Baseline start-up | startup.baseline_settle_us | at most 200 us | 116 | 130 (ss_cold) | 108 | met |
-| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 553 (30 samples) | tt only | not built | unmet, printed |
-| Model against transistors | model.peak_error_pct | at most 3 % | | | | not built |
-| Sequencer testbench, reset, flow | seq_bench, seq_reset, seq_flow | 0 errors, 0 unknown, 0 violations, no negative slack | | | | not built at this run (reset and flow built since) |
+| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 45.3 | 43.7 | 49.8 | met |
+| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.049 | 0.065 | 0.080 | met |
+| Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.065, 1.066 | 1.175, 1.175 | 1.003, 1.004 | met |
+| Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.38 at worst of 20 samples) | 0.003 | 0 | met |
+| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.31 | 0.08 | 1.10 | met |
+| Power at 1.8 V, 27 C | power.total_uw | at most 200 uW | 135.7 | | | met |
+| Whole channel, counts | system.count_error | 0 | 0 | 0 | 0 | met |
+| CSA phase margin | loops.csa_pm_deg | at least 50 deg | 87.6 | 87.0 | 88.1 | met |
+| INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 82.5 | 84.9 | 80.3 | met |
+| INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.7 | 89.5 | 85.5 | met |
+| Bias start-up | startup.bias_settle_us | at most 20 us | 9.6 | 10.8 | 9.2 | met |
+| Baseline start-up | startup.baseline_settle_us | at most 200 us | 116 | 130 | 126 | met |
+| Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.41 | 1.54 | 1.28 | met |
+| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 536 (30 samples) | | | unmet, printed |
+| Sequencer testbench | seq_bench.failures | 0 | 0 of 17 cases | | | met |
+| Sequencer reset in Icarus | seq_reset.unknown_outputs | 0 | 0 | | | met |
+| Sequencer flow, sky130_fd_sc_hd at 10 MHz | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0, at least 0 | 0, 36.267 ns, 0.212 ns (worst of slow and fast, 5 % derate) | | | met |
 
-The core's own configuration (signoff/csa_core.toml) ends in SIGNOFF PASS:
-zero DRC errors in Magic's rules and the kit's KLayout deck, an LVS match,
-its area (7,382 um2 against 20,000), the amplifier's phase margin on its
-extraction (86.8 deg at worst, ss_cold) and the planted layout fault caught by
-LVS. The channel's configuration ends in SIGNOFF OPEN with the model and the
-sequencer's rows open, and its planted pole-zero fault (20 copies' gates on
-vcsa, in the schematic and the layout script alike) fails the undershoot row.
-That CI run took 453 s of wall time on 8 cores (about 39 minutes of CPU).
+Both configurations end in SIGNOFF PASS. The channel's planted faults are all
+caught: the pole-zero fault (20 copies' gates on vcsa, in the schematic and
+the layout script alike) fails the undershoot row, C1 doubled in integrator1
+fails the peaking row at ss_cold, and a sequencer that counts every hit fails
+seq_bench. The core's own configuration (signoff/csa_core.toml) passes zero
+DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
+(7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
+and its planted layout fault, which LVS catches. That CI run took 883 s of
+wall time on 8 cores, while one core was busy with `make seq-full`. The only
+row of signoff/pending is the later 4 x 4 cluster.
 
 Beside its rows, the linearity testbench reports the headroom at 36,000
-electrons: 0.59 V between vdd and the highest vcsa at tt and 0.47 V at ff_hot,
-and 0.50 V and 0.42 V above the highest shaper output. The gain is 11.6 uV per
-electron at tt (11.5 at ss_cold, 10.8 at ff_hot, at each corner's code). The
-extraction adds the MIM units' edge capacitance, which lowers the gain by 7 %
-against the schematic and raises the ENC from 43.0 to 46.2 electrons at tt.
+electrons: 0.58 V between vdd and the highest vcsa at tt and 0.46 V at ff_hot,
+and 0.49 V and 0.41 V above the highest shaper output. The gain is 11.9 uV per
+electron at tt (11.8 at ss_cold, 11.1 at ff_hot, at each corner's code), with
+Cf and the anode's wiring at 27.2 fF in the extraction.
 
 The ENC comes from .noise integrated from 1 kHz to 100 MHz at the shaper
 output, divided by the transient gain, because ngspice devices are silent in
@@ -110,13 +111,14 @@ testbench also prints each group's share, which add in power to the total:
 |---|---|---|---|
 | detector shot noise | 12.9 | 13.2 | 12.8 |
 | reset shortfall, reset and copies | 9.7, 6.7 | 10.5, 6.6 | 9.3, 6.8 |
-| input device | 12.9 | 12.1 | 13.8 |
-| folding sink and its resistors | 8.6 | 7.3 | 10.4 |
-| rest of the amplifier | 6.3 | 5.5 | 8.1 |
-| shaper resistors | 35.0 | 33.5 | 39.0 |
-| OTAs | 14.1 | 13.6 | 15.5 |
-| bias | 10.8 | 10.2 | 12.0 |
-| discriminator | 3.4 | 3.1 | 4.1 |
+| input device | 12.8 | 12.1 | 13.8 |
+| folding sink and its resistors | 8.5 | 7.2 | 10.4 |
+| rest of the amplifier | 6.3 | 5.5 | 8.0 |
+| shaper resistors | 34.0 | 32.6 | 37.9 |
+| OTAs | 13.7 | 13.2 | 15.1 |
+| bias | 10.5 | 10.0 | 11.7 |
+| discriminator | 3.3 | 3.0 | 4.0 |
+| rest of the testbench (references, trim pins) | 1.6 | 1.5 | 1.9 |
 
 The bias share comes mostly from the constant-gm core, which reaches
 shaper_out through the discriminator's large input pair behind the 100 kOhm
@@ -125,10 +127,10 @@ output resistor.
 The threshold testbench refers a threshold 0.1 V above vbl to the input with
 the gain of the chosen code, takes the baseline against vbl from an operating
 point, and finds the comparator's rising trip with a slow ramp of vth. Over 30
-fixed-seed samples at tt the threshold scatters by 553 e- rms: the baseline by
-529 e- (6.1 mV) and the comparator by 58 e- (0.67 mV). The 250 e- stretch stays
+fixed-seed samples at tt the threshold scatters by 536 e- rms: the baseline by
+506 e- (6.0 mV) and the comparator by 58 e- (0.68 mV). The 250 e- stretch stays
 unmet because of the shaper baseline, which the later cluster's trim DAC is
-planned to take out. The hysteresis is 1.7 to 3.0 mV.
+planned to take out. The hysteresis is 2.1 to 3.0 mV.
 
 ![shaper_out, hit and the injection switch during the system testbench at tt](doc/figures/system_tt.png)
 
@@ -152,11 +154,12 @@ testbench (`python3 -m icefield.model_bench`, a command bench in
 signoff/channel.toml) runs the transistor channel's trim search, then the
 amplifier, each integrator and the discriminator alone at that corner and
 code, fits the model's parameters in Python (icefield/fit.py), and compares
-the model's peak for 10,000 electrons with the transistors'. In the runs of
-`signoff sim ... model` at the three corners the model lay 1.41 % below the
-extracted channel at tt, 1.54 % at ss_cold and 1.27 % at ff_hot. The slow
-share (8.7 % of the step over 1.4 us at tt) is the reset gates' bias
-following the well that vcsa drives (doc/design_notes.rst).
+the model's peak for 10,000 electrons with the transistors'. In the CI run
+the model lay 1.41 % below the extracted channel at tt, 1.54 % at ss_cold and
+1.28 % at ff_hot. The slow share (8.9 % of the step over 1.4 us at tt) is the
+reset gates' bias following the well that vcsa drives (doc/design_notes.rst).
+model/channel_tt.spice keeps the card fitted at tt for the sequencer
+testbench (`make model-card`).
 
 `make linewidth` runs the model fitted at tt under a 122 keV line (27,600
 electrons) with 2,000 seeded Poisson arrivals at 12.5 kHz, finds each pulse
@@ -233,6 +236,24 @@ the fitted offset). That band of vtp moves whenever the card is refitted, so
 the testbench first finds, by bisection on the model alone, the vtp whose hit
 lasts 60 ns, and prints it.
 
+### Open points
+
+- The threshold dispersion stretch figure (250 e- rms before trim) is not
+  met. The shaper's baseline sets it, and the later cluster's trim DAC is
+  meant to take it out.
+- Only csa_core is drawn. The shaper, discriminator and bias are simulated as
+  schematics with estimated wire loads.
+- Three changes to the architecture were made during the design: the vcr
+  trim units return to vss, a 100 kOhm resistor with the 1 pF load adds a
+  fourth pole, and shaper_out drives the diode side of the discriminator's
+  mirror. The independent review that the specification asks for when the
+  architecture changes has not been held for them.
+- The line width and the S-curve are estimates from the noiseless model with
+  the ENC of .noise added.
+
+The datasheet for an engineer who integrates the channel is
+doc/datasheet.rst.
+
 ## Using it
 
 The checks need `signoff`, the project's sign-off tool, as installed on the
@@ -254,6 +275,7 @@ open items stand in signoff/pending, which CI prints.
 | `make model-card` | model/channel_tt.spice, the model's parameters fitted at tt, for the sequencer testbench |
 | `make linewidth` | Outside CI: the 122 keV line through the model at tt and its width, into build/datasheet/linewidth |
 | `make scurve` | Outside CI: an S-curve from test injection through the model at tt with noise from .noise, into build/datasheet/scurve |
+| `make seq-full` | Outside CI: the sequencer testbench's whole run of 1023 injections (benches/seq_full.toml, over an hour) |
 | `make generated` | Rewrites the generated files (benches/system.sp and tests/cases) from their generators |
 
 The tools are ngspice 45, OpenVAF, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys and
@@ -303,4 +325,4 @@ when shift falls.
 | icefield | Python measurements that the testbenches' post scripts run |
 | tests | known-answer tests of the measurements, with their cases, and the planted faults |
 | signoff | the configurations of the channel and of the drawn core, the locked limits and the pending list |
-| doc | design review and design notes |
+| doc | the datasheet, the design review, the design notes and their figures |
