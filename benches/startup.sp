@@ -19,7 +19,14 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata startup_op.dat v(shaper_out) v(xch.xbias.ngm)
+let csa_op = v(xch.vcsa)
 tran 20n 300u 0 20n uic
 wrdata startup.dat v(shaper_out) v(xch.xbias.ngm)
+
+* The baseline settles long before the amplifier does, so the amplifier's
+* distance from its operating point at the end is printed beside the rows.
+meas tran csa_end find v(xch.vcsa) at=299u
+let csa_offset = abs(csa_end - op1.csa_op)
+echo "csa_offset_v = $&csa_offset"
 .endc
 .end

@@ -13,18 +13,18 @@ xrcrg rcrf rcrg vss sky130_fd_pr__res_high_po w=0.35 l=63.4
 xrcrh rcrg vg vss sky130_fd_pr__res_high_po w=0.35 l=63.4
 
 * Trim
-* ptrim0 switches one unit and ptrim1 two, each 0.12 of the code 1 capacitance
-* on vcr and in C1, so codes 0 to 3 scale both time constants by 0.88, 1.00,
-* 1.12 and 1.24.
+* ptrim0 switches one unit and ptrim1 two on vcr and in C1, so codes 0 to 3
+* scale C1 R1 by 0.88, 1.00, 1.12 and 1.24. The core's wiring on vcr dilutes
+* the vcr units, which scale the CR pole by 0.89 to 1.22.
 
 * vcr units, returned to vss
 * They return to vss rather than vref: vref is a filtered node and OTA1's
 * non-inverting input, and a unit on it closes a second loop around OTA1 and
 * moves vbl with the signal.
-xcv0 vcr vtrim0 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29 $ 83 fF, 0.12 of the 694 fF on vcr at code 1
+xcv0 vcr vtrim0 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29 $ 83 fF, 0.11 of the 757 fF on vcr at code 1 with the core's wiring
 xcv1a vcr vtrim1 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29
 xcv1b vcr vtrim1 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29
-xswv0 vtrim0 ptrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ source on vss, under 1 kOhm
+xswv0 vtrim0 ptrim0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ source on vss, 0.9 to 1.2 kOhm
 xswv1 vtrim1 ptrim1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * C1 || R1, units switched at the virtual ground
@@ -36,8 +36,10 @@ xswc0n ctrim0 ptrim0 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xswc0p ctrim0 ptrim0_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xswc1n ctrim1 ptrim1 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xswc1p ctrim1 ptrim1_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswc0d ctrim0 ptrim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle unit at vss, so it cannot follow the output above vdd
-xswc1d ctrim1 ptrim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* An idle unit is shorted to out, so it holds no charge to dump into vg when
+* a code switches it in, and its free plate can never rise above the output.
+xswc0d ctrim0 ptrim0_b out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, carries no current
+xswc1d ctrim1 ptrim1_b out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr1a vg r1a vss sky130_fd_pr__res_high_po w=0.35 l=96.5 $ 16 x 97 k = 1.55 M, R1 C1 = 0.36 us at code 1
 xr1b r1a r1b vss sky130_fd_pr__res_high_po w=0.35 l=96.5
 xr1c r1b r1c vss sky130_fd_pr__res_high_po w=0.35 l=96.5

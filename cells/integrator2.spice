@@ -21,8 +21,10 @@ xswc0n ctrim0 ptrim0 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.
 xswc0p ctrim0 ptrim0_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xswc1n ctrim1 ptrim1 vg vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xswc1p ctrim1 ptrim1_b vg vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xswc0d ctrim0 ptrim0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds an idle unit at vss, so it cannot follow the output above vdd
-xswc1d ctrim1 ptrim1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* An idle unit is shorted to drive, so it holds no charge to dump into vg when
+* a code switches it in, and its free plate can never rise above the output.
+xswc0d ctrim0 ptrim0_b drive vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, carries no current
+xswc1d ctrim1 ptrim1_b drive vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr4a vg r4a vss sky130_fd_pr__res_high_po w=0.35 l=54.8 $ 21 units, 1.17 M, R4 C2 = 0.36 us at code 1
 xr4b r4a r4b vss sky130_fd_pr__res_high_po w=0.35 l=54.8
 xr4c r4b r4c vss sky130_fd_pr__res_high_po w=0.35 l=54.8
