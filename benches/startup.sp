@@ -19,14 +19,15 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata startup_op.dat v(shaper_out) v(xch.xbias.ngm)
-let csa_op = v(xch.vcsa)
 tran 20n 300u 0 20n uic
 wrdata startup.dat v(shaper_out) v(xch.xbias.ngm)
 
-* The baseline settles long before the amplifier does, so the amplifier's
-* distance from its operating point at the end is printed beside the rows.
-meas tran csa_end find v(xch.vcsa) at=299u
-let csa_offset = abs(csa_end - op1.csa_op)
-echo "csa_offset_v = $&csa_offset"
+* The baseline does not show whether the amplifier has come out of its rail,
+* so vcsa - anode at the end is printed beside the rows. It is positive once
+* the reset conducts forward, and negative while charge is stranded at the input.
+meas tran vcsa_end find v(xch.vcsa) at=299u
+meas tran anode_end find v(anode) at=299u
+let vcsa_anode = vcsa_end - anode_end
+echo "vcsa_anode_v = $&vcsa_anode"
 .endc
 .end

@@ -26,11 +26,14 @@ xrird3 nird2 nird3 vss sky130_fd_pr__res_high_po w=0.35 l=32
 xrird4 nird3 vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 * The mirror multiplies the diode's noise power by 46, so the line is filtered
 * at 5 kHz, well below the shaper band. A larger resistor also makes less noise there.
+* The filter returns to vdd, so the line starts high at power-up. The input's
+* operating point then rises into place, and the reset, which can only charge
+* the anode, follows it from below.
 xrfn  iref vbn_csa vss sky130_fd_pr__res_high_po w=0.35 l=2577                                         $ 2.4 MOhm
-xcfn1 vss vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6             $ 4 x 3.3 pF
-xcfn2 vss vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xcfn3 vss vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xcfn4 vss vbn_csa vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcfn1 vdd vbn_csa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6             $ 4 x 3.3 pF
+xcfn2 vdd vbn_csa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcfn3 vdd vbn_csa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcfn4 vdd vbn_csa vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * CSA load bias, filtered
 xnp1  npl vbn_csa nnp1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ 1 uA, degenerated like the diode
@@ -67,13 +70,24 @@ xros  nrep nrf vss sky130_fd_pr__res_high_po w=0.35 l=826                       
 xnos  nrf vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                  $ takes the offset current back out of the replica node
 xcos1 vss nrep vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6                $ 2 x 3.3 pF, the gates of the reset and copies couple vgr into the signal
 xcos2 vss nrep vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xrep  vgr vgr nrep nrep sky130_fd_pr__pfet_01v8 w=20 l=15 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.2           $ the reset's length and body tie, 20 um for a fast gate node
+xrep  vgr vgr nrep nrep sky130_fd_pr__pfet_01v8 w=20 l=15 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.2           $ the reset's length and body tie
 
 * 1 uA divided by 10 in a mirror of one length
-* 100 nA slews the gates of the reset and copies at 30 mV/us, fast enough to
-* follow vcsa's start-up, which couples into vgr through those gates.
 xpir  nir1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnir1 nir1 nir1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.2
 xnio1 vgr nir1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ 100 nA
+
+* reset hold at power-up
+* vgr starts near vdd and the 100 nA sink walks it down at a few mV/us, so the
+* reset brings the anode up from below with little current and never past its
+* operating point. The resistor leaves vgr free at signal frequencies, so the
+* amplifier keeps its speed.
+xrhold vgr nhold vss sky130_fd_pr__res_high_po w=0.35 l=1075                                            $ 1 MOhm, three times the replica's own 1/gm
+xchold1 vdd nhold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6             $ 6 x 3.3 pF
+xchold2 vdd nhold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xchold3 vdd nhold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xchold4 vdd nhold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xchold5 vdd nhold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xchold6 vdd nhold vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 .ends bias
