@@ -58,11 +58,13 @@ xcbc2 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps
 xnrf  nrf vbn_csa nnrf vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9       $ 4 uA, four diode fingers
 xrnrf nnrf vss vss sky130_fd_pr__res_high_po w=0.35 l=32                                             $ a quarter of the diode's degeneration
 xprf  nrf nrf vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2             $ 1/10 of the input device
+* The filter returns to vdd, as the replica diode does, so at power-up vref
+* starts near its level instead of at 0 V and the baseline settles sooner.
 xrfr  nrf vref vss sky130_fd_pr__res_high_po w=0.35 l=2577                                         $ 2.4 MOhm, vref is the shaper's reference input
-xcfr1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6                $ 4 x 3.3 pF
-xcfr2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xcfr3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xcfr4 vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcfr1 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6                $ 4 x 3.3 pF
+xcfr2 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcfr3 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xcfr4 vdd vref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * reset gate from a wide replica reset at 100 nA, 5 nA per um as against 0.4 pA in the reset
 xpos  nrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
