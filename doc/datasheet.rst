@@ -6,7 +6,7 @@ SKY130. It turns the charge of an X-ray (0 to 36,000 electrons, 160 keV at
 4.42 eV a pair) into a semi-Gaussian pulse that peaks about 1.05 us after the
 charge arrives, compares it with a threshold, and lets a production tester
 inject charge and count hits without a radioactive source. It resolves
-charge to 42 e- rms at nominal leakage (45 e- at 20 pA) and takes 136 uW.
+charge to 42 e- rms at nominal leakage (46 e- at 20 pA) and takes 136 uW.
 
 Every figure below names the run that made it and says whether it comes from
 the extracted core (csa_core drawn and extracted, capacitance only, the other
@@ -33,8 +33,10 @@ subthreshold. Its pole-zero network is 24 copies of the reset device beside
 current at any leakage and temperature. Two OTA integrators make a CR-RC2
 shaper, and a 100 kOhm resistor with the 1 pF load adds a fourth pole. The
 three shaping time constants are trimmed together by ptrim[1:0] (x0.88, x1.00,
-x1.12, x1.24). A two-stage comparator with about 2.3 mV of hysteresis makes
-hit, and a constant-gm generator with start-up biases the blocks. The test-mode
+x1.12 and x1.24 for the two integrators, x0.89 to x1.22 for the CR pole,
+whose units the core's wiring dilutes). A two-stage comparator with about
+2.7 mV of hysteresis makes hit, and a constant-gm generator with start-up
+biases the blocks and holds the reset off at power-up. The test-mode
 sequencer is synthesised from rtl/sequencer.sv.
 
 Operating conditions
@@ -83,11 +85,16 @@ Operating conditions
      -
      - 0.6
      - V
-   * - Load on shaper_out
+   * - Load on shaper_out, besides the discriminator
      -
      - 1
-     -
+     - 1
      - pF
+   * - Source impedance of vth up to 1 MHz
+     -
+     -
+     - 1
+     - kOhm
    * - Tester clock clk
      -
      - 10
@@ -123,7 +130,8 @@ Ports
      - shaper baseline reference, for the threshold DAC
    * - shaper_out
      - out
-     - semi-Gaussian output, 11.9 uV per electron at tt, through 100 kOhm
+     - semi-Gaussian output, 11.8 uV per electron at tt, a 100 kOhm source
+       for at most 1 pF besides the discriminator, capacitive only
    * - hit
      - out
      - discriminator output at vdd levels, through a kit buffer
@@ -168,7 +176,8 @@ After rst_n every field is 0.
        values run at 128)
    * - 37 to 38
      - ptrim[1:0]
-     - shaping trim, code 0 to 3 for x0.88 to x1.24
+     - shaping trim, code 0 to 3 for x0.88 to x1.24 (x0.89 to x1.22 on the
+       CR pole)
 
 Test mode
 ---------
@@ -206,45 +215,45 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - Source
    * - ENC, 20 pA (e- rms)
      - 120 (stretch 60 at tt)
-     - 45.3
-     - 43.7
-     - 49.8
+     - 45.6
+     - 44.6
+     - 50.1
      - extracted, noise testbench, CI
    * - ENC, 0.4 pA (e- rms)
      -
-     - 42.2
-     - 40.1
-     - 47.1
+     - 42.4
+     - 41.1
+     - 47.3
      - extracted, noise testbench, ``make datasheet-runs``
    * - INL, 0 to 36,000 e- (% FS)
      - 1
-     - 0.049
-     - 0.065
-     - 0.080
+     - 0.019
+     - 0.040
+     - 0.032
      - extracted, linearity testbench, CI
    * - Gain (uV per e-)
      -
-     - 11.87
-     - 11.78
-     - 11.11
+     - 11.83
+     - 11.74
+     - 11.06
      - extracted, linearity testbench, CI
    * - Peaking time, 0.4 pA (us)
      - 0.8 to 1.3
-     - 1.065
-     - 1.175
-     - 1.003
-     - extracted, pulse testbench, CI (within 0.001 us at 20 pA)
+     - 1.068
+     - 1.177
+     - 1.006
+     - extracted, pulse testbench, CI (within 0.002 us at 20 pA)
    * - Undershoot after 20,000 e- (% of peak)
      - 3
      - 0
-     - 0.003
+     - 0.005
      - 0
-     - extracted, pulse testbench, CI (0.38 at worst over 20 mismatch samples at tt)
+     - extracted, pulse testbench, CI (0.22 at worst over 20 mismatch samples at tt)
    * - Test-mode gain error (%)
      - 5
-     - 0.31
-     - 0.08
-     - 1.10
+     - 0.23
+     - 0.05
+     - 0.98
      - extracted, testpulse testbench, CI
    * - Power at 1.8 V, 27 C (uW)
      - 200
@@ -260,43 +269,43 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - extracted, system testbench, CI
    * - CSA phase margin (deg)
      - 50
-     - 87.6
-     - 87.0
-     - 88.1
+     - 88.2
+     - 87.8
+     - 88.7
      - extracted, loops testbench, CI
    * - INT1 and INT2 phase margin, worst code (deg)
      - 50
-     - 82.5, 87.7
-     - 84.9, 89.5
-     - 80.3, 85.5
+     - 85.8, 87.8
+     - 88.4, 89.6
+     - 83.7, 85.7
      - extracted, loops testbench, CI
    * - Bias and baseline start-up (us)
      - 20 and 200
-     - 9.6, 116
-     - 10.8, 130
-     - 9.2, 126
+     - 9.7, 97
+     - 11.1, 131
+     - 9.0, 77
      - extracted, startup testbench, CI
    * - Model peak against the transistors, 10,000 e- (%)
      - 3
-     - 1.41
-     - 1.54
-     - 1.28
+     - 1.38
+     - 1.52
+     - 1.23
      - model against extracted, model testbench, CI
    * - Recovery after 72,000 e- to 1 % of full scale (us)
      -
-     - 5.0
-     - 5.0
-     - 6.4
+     - 4.8
+     - 5.2
+     - 4.5
      - extracted, recovery testbench, ``make datasheet-runs``
    * - Supply step of 10 mV referred to the input (e-)
      -
-     - 16,016
-     - 16,419
-     - 15,680
+     - 8,477
+     - 10,064
+     - 7,043
      - extracted, supply testbench, ``make datasheet-runs``
    * - Threshold dispersion before trim (e- rms, stretch)
      - 250
-     - 536
+     - 671
      -
      -
      - extracted, threshold testbench, 30 samples, CI (unmet)
@@ -338,10 +347,11 @@ leakage. The rest is set by the shaper's resistors and the OTAs.
 S-curve from test injection through the model at tt (``make scurve``), 100
 injections a point, with vth 0.1 V above the baseline. Noise enters as a
 seeded trrandom current at the anode, scaled in a calibration run so that
-the shaper output carries the 42.2 e- ENC of the noise testbench at 0.4 pA.
-The erf fit gives a threshold of 8,599 e- against 8,501 e- set by vth, and a
-width of 44.9 e-. The threshold sits about 100 e- above its static value
-because the discriminator needs some overdrive to switch within the pulse.
+the shaper output carries the 42.4 e- ENC of the noise testbench at 0.4 pA.
+The erf fit gives a threshold of 8,583 e- against 8,542 e- set by vth, and a
+width of 42.6 e-. The model's discriminator needs about 40 e- of overdrive to
+switch within the pulse. The transistors need 60 to 150 e- at about this
+charge (see the threshold note below), which the model does not carry.
 
 .. image:: figures/line_122kev.png
 
@@ -349,8 +359,8 @@ The 122 keV line through the model at tt (``make linewidth``): 2,000 events of
 27,600 electrons with seeded Poisson arrivals at 12.5 kHz over 156 ms. Each
 pulse height is found in Python, and the line width is an estimate that
 adds the ENC of the noise testbench in quadrature to the core width of the
-heights, because the model is noiseless. Of the 2,000 events, 38 arrived
-close enough to merge with another pulse and 63 heights lie more than 2 %
+heights, because the model is noiseless. Of the 2,000 events, 39 arrived
+close enough to merge with another pulse and 60 heights lie more than 2 %
 off the line. The core width from pile-up is 0.2 e-.
 
 .. list-table::
@@ -360,11 +370,11 @@ off the line. The core width from pile-up is 0.2 e-.
      - ENC (e- rms)
      - Line width, FWHM
    * - 0.4 pA
-     - 42.2
-     - 99 e-, 439 eV (0.36 % at 122 keV)
+     - 42.4
+     - 100 e-, 442 eV (0.36 % at 122 keV)
    * - 20 pA
-     - 45.3
-     - 107 e-, 472 eV (0.39 %)
+     - 45.6
+     - 107 e-, 475 eV (0.39 %)
 
 .. image:: figures/csa_core_layout.png
 
@@ -375,28 +385,63 @@ Integration notes
 
 Supply
   The input device's source sits on vdd, so the supply is an input of the
-  channel. A 10 mV step on vdd gives a shaper excursion equal to 16,016
-  electrons at tt (16,419 at ss_cold, 15,680 at ff_hot, extracted, supply
-  testbench), so a step of 60 uV already looks like 100 electrons. White noise
-  on vdd of 12.3 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the ENC at tt
-  (12.1 at ss_cold, 13.5 at ff_hot). The channel needs its own quiet, filtered
-  analog supply, kept apart from the logic's, with digital activity held off
-  it during a measurement. Once settled, the baseline follows vdd almost one
-  for one (9.95 mV for 10 mV), with a time constant of about 30 us.
+  channel. A 10 mV step on vdd gives a shaper excursion equal to 8,477
+  electrons at tt (10,064 at ss_cold, 7,043 at ff_hot, extracted, supply
+  testbench), so a step of 120 uV already looks like 100 electrons. White
+  noise on vdd of 26.1 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the ENC
+  at tt (22.2 at ss_cold, 34.9 at ff_hot). The channel needs its own quiet,
+  filtered analog supply, kept apart from the logic's, with digital activity
+  held off it during a measurement. Once settled, the baseline follows vdd
+  almost one for one (9.9 mV for 10 mV), and its last few millivolts settle
+  with a time constant of about 10 us. These figures halved when the sink
+  line's and vref's filters were returned to vdd for the reset hold (16,016
+  electrons at tt before). Which of the two does it was not traced.
 
 Threshold
-  Set vth against vbl, which is the shaper's reference. vth comes in through
-  the discriminator's input pair, whose Miller capacitance sits on vth, and a
-  large pulse moves vth by about 2 mV through a 10 kOhm source. The threshold
-  DAC therefore needs an output impedance well under 1 kOhm or a local
-  capacitor. Before trim the threshold scatters by 536 e- rms from pixel to
-  pixel, mostly from the shaper's baseline (506 e-, 6.0 mV), so a
-  per-pixel trim DAC is needed to reach the 250 e- stretch figure.
+  Set vth against vbl, which is the shaper's reference. The input pair's
+  gate charge flows out through vth during every pulse, whether or not it
+  fires. At the peak of a 10,000 e- pulse vth rises by 0.75 to 1.15 mV
+  behind 10 kOhm, by 7 to 10 mV behind 100 kOhm and by about 60 mV behind
+  1 MOhm (design review, case 23), and a 10 pF capacitor on vth does not
+  cure a high source impedance. The threshold source must therefore stay
+  under 1 kOhm up to about 1 MHz, where the rise is 0.1 mV, or be buffered at
+  the pixel. The testbenches drive vth through 10 kOhm. A shaped pulse also
+  needs more than the static trip to fire: 0.7 to 1.8 mV over vth at
+  10,000 e- (60 to 150 e-), 0.2 to 0.4 mV at 2,500 e- and 3 to 4 mV at
+  36,000 e- (case 24), so thresholds are calibrated with S-curves from
+  injection. Before trim the threshold scatters by 671 e- rms from pixel to
+  pixel over the CI run's 30 samples, mostly from the shaper's baseline
+  (660 e-, 7.8 mV), so a per-pixel trim DAC is needed to reach the 250 e-
+  stretch figure. Over 100 samples at tt the same testbench gives 629 e- rms
+  (``signoff sim``, outside CI).
+
+Output
+  shaper_out is a 100 kOhm source, which makes the fourth pole with its load,
+  and ptrim does not reach that pole. It is specified into 1 pF besides the
+  discriminator. At ss_cold, where the trim is already at its shortest
+  code, 2 pF moves the peak to 1.30 us and 5 pF to 1.57 us, and a resistive
+  load divides the output (1 MOhm takes 9 % of the gain and 62 to 81 mV of
+  the baseline, design review, cases 20 and 22). A pad, a probe or an ADC
+  needs a buffer.
+
+Power-up and configuration
+  At power-up the bias holds the reset off while the amplifier's lines
+  settle, and then lets it bring the anode up to its operating point from
+  below. The baseline is within 5 mV of its operating point after 97 us at
+  tt, 131 us at ss_cold and 77 us at ff_hot, and after 87 to 102 us at the
+  four crossings (extracted, startup testbench, CI and ``make crossings``).
+  At the end of that 300 us run vcsa still sits 0.11 to 0.16 V above its
+  operating point and returns with the reset's own time constant, which the
+  pole-zero network keeps out of the shaper. rst_n leaves ptrim at code 0,
+  so the vcr trim units float during the dead start, and the first
+  configuration that switches one in moves shaper_out by up to 0.97 V for up
+  to 7 us without a hit (design review, case 18). Allow 10 us between that first shift and the first start. Later
+  trim changes move shaper_out by a few millivolts for under 2 us (case 17).
 
 Recovery
   After twice full scale (72,000 electrons) the output is back within 1 % of
-  full scale of its baseline after 5.0 us at tt, 5.0 us at ss_cold and
-  6.4 us at ff_hot (extracted, recovery testbench). The pole-zero ratio
+  full scale of its baseline after 4.8 us at tt, 5.2 us at ss_cold and
+  4.5 us at ff_hot (extracted, recovery testbench). The pole-zero ratio
   decides this. Before Cf was drawn smaller to make up for its wiring, the
   extracted ratio was 23.4 and the recovery took 8.0 us at tt.
 
@@ -407,8 +452,12 @@ Area
 Open points
 -----------
 
-- The threshold dispersion stretch figure (250 e- rms) is not met: 536 e-
-  rms before trim.
+- The threshold dispersion stretch figure (250 e- rms) is not met: 671 e-
+  rms before trim over the CI run's 30 samples.
+- shaper_out drives 1 pF at most, and the first trim write after power-up
+  disturbs the channel for up to 7 us. A 50 kOhm output resistor and a reset
+  value of code 3 for ptrim would remove both and are left for the next
+  revision.
 - Only csa_core is drawn. The shaper, discriminator and bias are simulated
   as schematics with estimated wire loads.
 - The line width and the S-curve come from the model with noise added from

@@ -80,6 +80,40 @@ Bias lines
   3.3 pF and its diode gave 7.7 electrons. It now has a 2.4 MOhm, 6.6 pF
   filter like vbn_csa and gives under 1 electron.
 
+Charge stranded at the input after a dead start
+  The startup testbench's row watches the shaper's baseline, which does not
+  depend on vcsa, and it was met in 130 us while the amplifier was still
+  dead. The cascode bias came up last, so vcsa sat at the rail with the reset
+  fully on and charged the anode far above its operating point (1.57 V at
+  65 us at ss_cold). The reset can only charge the anode, and the sink line,
+  still rising, moved the operating point further down under it, so the
+  charge left at the input drained away only slowly. After 1.5 ms vcsa was still 0.48 V below its operating
+  point at ss_cold and 0.33 V below at tt, and a 20,000 e- pulse at 300 us
+  came out at 87 mV instead of 210 mV (development dead-start deck, code 1).
+  Four tries failed before the fix: the sink line's filter returned to vdd
+  alone, an NMOS capacitor from vgr to vdd, which did not hold vgr up, the
+  same with the cascode bias taken before its filter, and a PMOS hold on vgr
+  alone, which worked at tt and ss_cold but let the anode overshoot by
+  40 mV at ff_hot. Both together work at every corner and crossing. The sink
+  line's filter returns to vdd, so the line settles from above and the
+  operating point rises into place. Six 3.3 pF PMOS capacitors behind
+  1 MOhm hold vgr near vdd at power-up while the 100 nA sink walks it down,
+  so the reset brings the anode up from below with little current. The
+  startup testbench now prints vcsa - anode at the end of its run, which is
+  positive once the reset conducts forward. Without the 1 MOhm the hold
+  grounded vgr at signal frequencies, loaded vcsa through the gates of the
+  reset and copies, and delayed the peak by 20 ns. With the hold, the INL in
+  CI fell from 0.049 to 0.019 % at tt (0.080 to 0.032 % at ff_hot), while a
+  linearity run at tt with only the trim change of the shaper below gave
+  0.047 %. The cause of the drop was not traced.
+
+Baseline start-up slowed by the reset hold
+  With the sink line settling from above, the vref replica started low and
+  vref, filtered from 0 V, took 219.5 us to settle at ff, 1.98 V, 70 C with
+  res and cap high (``make crossings``), over the 200 us row. vref's filter
+  now returns to vdd like its replica diode, and the same crossing settles
+  in 94.0 us.
+
 Shaper
 ------
 
@@ -121,7 +155,16 @@ OTA2 slewing into its load
 Idle trim plates above vdd
   An idle C2 unit's switch node floated and followed the output to 75 mV
   above vdd at ff_hot, where the transmission gate's PMOS drain conducts
-  (INL 0.56 %). A small NMOS now holds each idle C1 and C2 unit at vss.
+  (INL 0.56 %). A small NMOS held each idle C1 and C2 unit at vss, until
+  the trim write below.
+
+Trim write fired hits
+  An idle unit held at vss stores vref across it, and switching it in dumps
+  that charge into the virtual ground. A write from code 0 to 3 lifted
+  shaper_out by 147 to 166 mV at ff_hot and fired hit (third design review
+  round, case 17). The small NMOS now shorts an idle unit to its integrator's
+  output instead, so the unit holds no charge and its free plate still
+  cannot rise above the output.
 
 Slow-passive crossing at 1.3016 us
   On the extracted core, ff at 70 C with res and cap high peaked at
@@ -261,7 +304,9 @@ Slow share of the amplifier step
   reset's gate couples charge back into the anode. The model carries the
   step as a fast share and a slow share (slow_share, tau_slow), fitted
   together. The effect is the same for detector and test charge and leaves
-  every row met, so the circuit was not changed.
+  every row met, so the circuit was not changed. Since the reset hold, vgr
+  relaxes through the hold's 1 MOhm instead, and the card of
+  ``make model-card`` gives 10.8 % over 0.75 us at tt.
 
 One pole for each integrator
   With one pole for each integrator, the model's peak came out 6 % below the

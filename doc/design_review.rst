@@ -112,8 +112,8 @@ column.
        pulse reads low while the detector input is right.
      - major
      - The testpulse testbench injects 36,000 electrons and prints the lowest
-       vcsa. At this crossing the first edge leaves vcsa at 0.51 V and the
-       gain error is 0.06 % (``make crossings``, extracted core). With the
+       vcsa. At this crossing the first edge leaves vcsa at 0.50 V and the
+       gain error is 0.08 % (``make crossings``, extracted core). With the
        folding current now held at 45 uA, Vsg_in at ss_cold is 1.00 V.
      - testpulse at 36,000 electrons at every CI corner, and ``make crossings``
        outside CI for ss, 0 C, 1.62 V with res and cap low.
@@ -149,8 +149,8 @@ blocks as schematics, unless another run is named.
      - No gain split. The noise repair is the folding sink, the bias filters
        and the OTAs, and every resistor stays built of units, so the
        testbenches see their distributed capacitance.
-     - noise.enc_e with its shares (45.3 e- at tt and 20 pA in the CI run,
-       of which the shaper resistors 34.0), and the linearity headroom at
+     - noise.enc_e with its shares (45.6 e- at tt and 20 pA in the CI run,
+       of which the shaper resistors 34.1), and the linearity headroom at
        every corner (shaper_out at least 0.41 V below vdd at 36,000
        electrons).
    * - 12
@@ -219,22 +219,22 @@ gives the same figure on the repaired schematic.
        source, every copy of vbn_csa is degenerated alike, the cascode bias
        is filtered, and the OTAs have standard-Vt pairs and degenerated
        mirror loads.
-     - noise.enc_e: 45.3 e- at tt in the CI run (sink 8.5, input 12.8, OTAs
-       13.7, bias 10.5). The bias share now comes mostly from the
+     - noise.enc_e: 45.6 e- at tt in the CI run (sink 8.6, input 12.8, OTAs
+       13.8, bias 11.2). The bias share now comes mostly from the
        constant-gm core through the discriminator's input pair.
    * - Shaper baseline 19.4 mV rms against vbl over 20 samples at tt
        (1,640 e-), from lvt pairs of 20 um2.
      - major
      - Standard-Vt PMOS pairs of 40 um2 in both OTAs, degenerated mirror
        loads, and a discriminator pair of 180 um2.
-     - threshold.threshold_e over 30 samples in the CI run: 536 e- rms, of
-       which the baseline 506 (6.0 mV) and the comparator 58 (0.68 mV). The
+     - threshold.threshold_e over 30 samples in the CI run: 671 e- rms, of
+       which the baseline 660 (7.8 mV) and the comparator 58 (0.69 mV). The
        250 e- stretch stays unmet, and its cause is the baseline.
    * - Untrimmed peaking 1.358 us at ss_cold.
      - blocker
      - ptrim units on vcr, C1 and C2, and the code search in every shape
        testbench.
-     - pulse.peaking_us at the chosen code: 1.00 to 1.17 us over the three
+     - pulse.peaking_us at the chosen code: 1.01 to 1.18 us over the three
        corners, and 0.92 to 1.28 us at the crossings (``make crossings``).
    * - No undershoot at any corner, and the tail stays 0.01 to 0.05 % above
        the baseline from 10 to 25 us after the peak.
@@ -242,4 +242,170 @@ gives the same figure on the repaired schematic.
      - None. At 0.05 % of a 20,000 electron pulse the tail is 10 e-, far
        inside the 3 % row and below the noise. Its cause was not traced.
      - pulse.undershoot_pct at every corner, and over 20 samples at tt (at
-       most 0.21 %).
+       most 0.22 %).
+
+Third round, after the design changes
+-------------------------------------
+
+Three changes were made to the plan while the blocks were designed: the vcr
+trim units return to vss instead of vref, a 100 kOhm resistor between OTA2
+and shaper_out adds a fourth pole, and shaper_out drives the diode side of
+the discriminator's mirror. Each change went to its own reviewer, an agent
+run here with no part in the design, which got the specification, the
+locked limits, the plan with a statement of the change, the cell files and
+the kit, and none of the project's documents or results. Each reviewer
+simulated its cases in its own decks (the channel with the extracted core
+and the other blocks as schematics, at most 30 runs) and reported only what
+it could show. Figures in the failing case come from those review runs. The
+dead start and the phase-margin case were rerun here in our own decks before
+anything was changed, and the fixes were then checked in the CI run that the
+README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Dead start at 0.4 pA, found by the integrator1 reviewer outside its
+       change. The cascode bias came up last, so vcsa sat at the rail with
+       the reset strongly on and charged the anode far above its operating
+       point (1.57 V at 65 us at ss_cold). The reset can only charge the
+       anode, and the sink line's 32 us settling kept moving the operating
+       point down under it, so the charge left over at the input drained
+       only through the leakage. At ss_cold vcsa was still 0.48 V below its
+       operating point after 1.5 ms, and in our dead-start deck (code 1) a
+       20,000 e- pulse at 300 us gave 87 mV instead of 210 mV. The baseline
+       row was met at 130 us all the same, because the shaper's baseline
+       does not depend on vcsa.
+     - major
+     - The sink line's filter returns to vdd, so the line settles from above
+       and the amplifier's operating point rises into place, which the reset
+       can follow. Six 3.3 pF PMOS capacitors from vgr to vdd, behind
+       1 MOhm, hold the reset off at power-up while the 100 nA sink walks
+       vgr down, so the reset brings the anode up from below with little
+       current. vref's filter returns to vdd as well, because with the hold
+       alone the baseline took 219.5 us at ff, 1.98 V, 70 C with res and cap
+       high. Four earlier tries failed: the filter returned to vdd alone,
+       an NMOS capacitor that did not hold vgr up, the same with the
+       cascode bias taken before its filter, and the hold alone, which
+       worked at tt and ss_cold but let the anode overshoot by 40 mV at
+       ff_hot.
+     - startup.vcsa_anode_v, printed beside the start-up rows at every
+       corner (0.22, 0.29 and 0.17 V at tt, ss_cold and ff_hot in the CI
+       run, 0.18 to 0.25 V at the crossings). In the dead-start deck the
+       anode is within 1.5 mV of its operating point by 150 us at the three
+       corners, and a
+       20,000 e- pulse at 300 us gives 210 mV at ss_cold.
+   * - 17
+     - A trim write from code 0 to 3 switched in C1 and C2 units that the
+       idle hold had kept at vss, so each dumped about Cu x vref into its
+       virtual ground. shaper_out rose 147 to 166 mV at ff_hot (about
+       13,300 e-) and fired hit on every such write.
+     - minor
+     - An idle C1 or C2 unit is shorted to its integrator's output (out in
+       INT1, drive in INT2) and holds no charge. In the review's copy later
+       writes moved shaper_out by 3.2 mV at most and settled within 1.6 us,
+       and the pulse at codes 0 and 3 stayed within 0.03 %.
+     - pulse and linearity at every corner, whose codes switch units in and
+       out. The write itself is not in a CI testbench.
+   * - 18
+     - During a dead start an off vcr unit's plate rises with vcr to about
+       vref, and only the switch's leakage (6 to 8 pA at 70 C, far less at
+       tt) takes it back to vss. The first write after power-up that switches
+       it in puts its charge into vcr, as much as 64,000 e- at the input at
+       ff_hot (18,700 e- at tt). shaper_out swings 0.97 V negative and is back
+       within 1 mV after 4.7 us at ff_hot and 7.0 us at ss_cold. No hit fires.
+     - minor
+     - None in the circuit. The datasheet asks for 10 us between the first
+       configuration after power-up and the first start. A reset value of
+       code 3 in the update register would keep every plate at vss and is
+       left for the sequencer's next revision.
+     - The datasheet's integration notes.
+   * - 19
+     - The vcr units were sized as 0.12 of 694 fF, but the core's wiring
+       adds 63 fF on vcr (757 fF at code 1, tt), so the CR pole scales by
+       0.89, 1.00, 1.11 and 1.22 instead of 0.88 to 1.24.
+     - minor
+     - None. The peaking window still holds at the extreme codes, so the
+       comments and the datasheet give the scaling as found.
+     - pulse.peaking_us at every corner, and ``make crossings``.
+   * - 20
+     - ptrim does not scale the fourth pole, so the pulse follows the load on
+       shaper_out. At ss_cold, already at the shortest code, 2 pF peaks at
+       1.303 us (1.179 us at 1 pF) and 5 pF at 1.568 us, with the peak 5 to
+       22 % lower.
+     - major
+     - The datasheet limits shaper_out to 1 pF besides the discriminator and
+       asks for a buffer for anything else. Halving the resistor to 50 kOhm
+       gave 1.098 and 1.166 us at 1 and 2 pF at ss_cold, with 4 % more output
+       noise. It would move every figure and is left for the next revision.
+     - pulse at every corner with 1 pF, and ``make crossings``.
+   * - 21
+     - The discriminator's input capacitance (0.21 to 0.48 pF, depending on
+       the input's distance from vth) now sits inside the fourth pole, so the
+       ratio of shaper_out to drive moves with charge: a 0.8 % gain dip at
+       18,000 e- with vth 150 mV up at ss_cold, and a peak read 0.65 mV high
+       when the hit edge comes just before it at ff_hot.
+     - minor
+     - None. Taking the discriminator from drive holds the ratio to 0.02 %
+       but gives it drive's higher noise (524 against 478 uV rms). The INL
+       row is met with margin.
+     - linearity.inl_pct at every corner.
+   * - 22
+     - shaper_out is a 100 kOhm source, so a resistive load divides it: 1 MOhm
+       in parallel with the 1 pF takes 9.0 % of the gain and 62 to 81 mV of
+       the baseline.
+     - minor
+     - The datasheet gives the port as a 100 kOhm source for a capacitive
+       load only.
+     - The datasheet's port table.
+   * - 23
+     - vth is not a quiet DC line. The input pair's gate charge lifts vth
+       during every pulse, with or without a hit: at the peak of a
+       10,000 e- pulse by 0.75 to 1.15 mV through 10 kOhm, 7 to 10 mV
+       through 100 kOhm and 58 to 68 mV through 1 MOhm. With 100 kOhm a pulse
+       0.77 mV over vth never fires, and a 10 pF capacitor on vth does not
+       help enough (8.1 mV). A smaller pair is no way out, because it
+       chatters on a slow ramp.
+     - major
+     - The datasheet requires the threshold source under 1 kOhm up to about
+       1 MHz (0.1 mV at 1 kOhm) or a buffer at the pixel. The testbenches
+       drive vth through 10 kOhm, the worse case.
+     - threshold, system and seq_bench with vth through 10 kOhm.
+   * - 24
+     - A shaped pulse needs 0.7 to 1.8 mV over vth to fire at 10,000 e-,
+       against a static trip within 0.24 mV of vth, and the extra depends on
+       charge (0.17 to 0.42 mV at 2,500 e-, 3.0 to 3.9 mV at 36,000 e-). About
+       half is the vth kick of case 23, the rest is the first stage slewing
+       from its rest level.
+     - minor
+     - None in the circuit. The datasheet gives the pulse threshold beside
+       the static one and says that thresholds are calibrated with S-curves
+       from injection. The system testbench's pulses cross vth by about
+       80 mV.
+     - system.count_error at every corner.
+
+Raised and not shown as faults: the INT2 reviewer read OTA2's phase margin
+as 45.6 degrees at ss_cold with a second unity crossing. Its loop deck had
+left the detector's AC source on during Tian's injections. With that source
+off the same deck gives 89.2 degrees at 3.40 MHz at tt, in line with the
+loops testbench.
+
+Found sound by the same runs: an off vcr switch (38 pS at 0 V, ff_hot) keeps
+its unit off at signal frequencies and moves the baseline by about 0.1 mV,
+supply bounce reaches shaper_out 0.5 % more with the units on vss than on
+vref, the undershoot at ss_cold code 0 and ff_hot code 3 stays at or under
+0.01 %, full-scale pulses do not slew and peak within 3 ns of small ones,
+twice full scale returns within 1 mV in 6.9 to 7.6 us, the 100 kOhm's own
+noise is about 5 e-, the hysteresis has the right sign and measures 2.81 to
+2.88 mV at the three corners (3.08 mV at vbl + 0.55 V), slow ramps give
+exactly two hit edges through 10 kOhm, 100 kOhm and 1 MOhm, the delay from
+crossing to hit is 100 to 120 ns at full scale, the shortest hit seen is
+149 ns, and a baseline 1 mV over vth keeps hit high through a full-scale pulse.
+The reviewers did not check mismatch, the crossings beyond one, supply and
+substrate coupling into the discriminator, or the cluster's shared vth line.

@@ -27,13 +27,18 @@ device's. Two capacitively fed-back OTA integrators with standard-Vt input
 pairs make the CR-RC2 shaper, and a 100 kOhm resistor with the 1 pF load adds
 a fourth pole at 1.6 MHz. A two-stage comparator makes the hit, and a
 constant-gm generator with start-up biases everything except the amplifier's
-input branch, which iref sets. The test-mode sequencer (rtl/sequencer.sv) runs
+input branch, which iref sets. At power-up the bias holds the reset off while
+the amplifier's lines settle from above, so the reset brings the anode up to
+its operating point from below and never strands charge at the input
+(Design notes, "Charge stranded at the input after a dead start"). The test-mode sequencer (rtl/sequencer.sv) runs
 in ngspice through d_cosim and Icarus, behind kit standard cells at every pin.
 
 The three shaping time constants are trimmed together by ptrim[1:0], which
 adds capacitance on vcr (switched to vss) and unit capacitors in C1 and C2
-(switched at the virtual grounds): code 0 gives x0.88, 1 x1.00, 2 x1.12 and
-3 x1.24. At test, and in every testbench that depends on the pulse shape, the
+(switched at the virtual grounds, and shorted to the integrator's output
+while idle): code 0 gives x0.88, 1 x1.00, 2 x1.12 and 3 x1.24. The core's
+wiring on vcr dilutes the vcr units, so the CR pole moves by x0.89 to x1.22.
+At test, and in every testbench that depends on the pulse shape, the
 code whose peaking time is nearest 1.05 us is chosen (benches/trim_search.spice
 runs one short transient a code and prints ptrim_code).
 
@@ -63,20 +68,20 @@ beside the corner figure.
 
 | Row | Testbench figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 45.3 | 43.7 | 49.8 | met |
-| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.049 | 0.065 | 0.080 | met |
-| Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.065, 1.066 | 1.175, 1.175 | 1.003, 1.004 | met |
-| Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.38 at worst of 20 samples) | 0.003 | 0 | met |
-| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.31 | 0.08 | 1.10 | met |
+| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 45.6 | 44.6 | 50.1 | met |
+| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.019 | 0.040 | 0.032 | met |
+| Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.068, 1.069 | 1.177, 1.178 | 1.006, 1.007 | met |
+| Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.22 at worst of 20 samples) | 0.005 | 0 | met |
+| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.23 | 0.05 | 0.98 | met |
 | Power at 1.8 V, 27 C | power.total_uw | at most 200 uW | 135.7 | | | met |
 | Whole channel, counts | system.count_error | 0 | 0 | 0 | 0 | met |
-| CSA phase margin | loops.csa_pm_deg | at least 50 deg | 87.6 | 87.0 | 88.1 | met |
-| INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 82.5 | 84.9 | 80.3 | met |
-| INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.7 | 89.5 | 85.5 | met |
-| Bias start-up | startup.bias_settle_us | at most 20 us | 9.6 | 10.8 | 9.2 | met |
-| Baseline start-up | startup.baseline_settle_us | at most 200 us | 116 | 130 | 126 | met |
-| Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.41 | 1.54 | 1.28 | met |
-| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 536 (30 samples) | | | unmet, printed |
+| CSA phase margin | loops.csa_pm_deg | at least 50 deg | 88.2 | 87.8 | 88.7 | met |
+| INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 85.8 | 88.4 | 83.7 | met |
+| INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.8 | 89.6 | 85.7 | met |
+| Bias start-up | startup.bias_settle_us | at most 20 us | 9.7 | 11.1 | 9.0 | met |
+| Baseline start-up | startup.baseline_settle_us | at most 200 us | 97 | 131 | 77 | met |
+| Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.38 | 1.52 | 1.23 | met |
+| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 671 (30 samples) | | | unmet, printed |
 | Sequencer testbench | seq_bench.failures | 0 | 0 of 17 cases | | | met |
 | Sequencer reset in Icarus | seq_reset.unknown_outputs | 0 | 0 | | | met |
 | Sequencer flow, sky130_fd_sc_hd at 10 MHz | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0, at least 0 | 0, 36.267 ns, 0.212 ns (worst of slow and fast, 5 % derate) | | | met |
@@ -88,14 +93,21 @@ fails the peaking row at ss_cold, and a sequencer that counts every hit fails
 seq_bench. The core's own configuration (signoff/csa_core.toml) passes zero
 DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
-and its planted layout fault, which LVS catches. That CI run took 883 s of
+and its planted layout fault, which LVS catches. That CI run took 699 s of
 wall time on 8 cores, while one core was busy with `make seq-full`. The only
 row of signoff/pending is the later 4 x 4 cluster.
 
+The startup testbench also prints vcsa - anode at the end of its 300 us run,
+which is positive once the reset conducts forward and the amplifier has left
+its rail: 0.22 V at tt, 0.29 V at ss_cold and 0.17 V at ff_hot in that run.
+vcsa is then still above its operating point and returns to it with the
+reset's own time constant, which the pole-zero network keeps out of the
+shaper.
+
 Beside its rows, the linearity testbench reports the headroom at 36,000
 electrons: 0.58 V between vdd and the highest vcsa at tt and 0.46 V at ff_hot,
-and 0.49 V and 0.41 V above the highest shaper output. The gain is 11.9 uV per
-electron at tt (11.8 at ss_cold, 11.1 at ff_hot, at each corner's code), with
+and 0.50 V and 0.41 V above the highest shaper output. The gain is 11.8 uV per
+electron at tt (11.7 at ss_cold, 11.1 at ff_hot, at each corner's code), with
 Cf and the anode's wiring at 27.2 fF in the extraction.
 
 The ENC comes from .noise integrated from 1 kHz to 100 MHz at the shaper
@@ -109,37 +121,45 @@ testbench also prints each group's share, which add in power to the total:
 
 | Share at 20 pA (e- rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| detector shot noise | 12.9 | 13.2 | 12.8 |
+| detector shot noise | 12.9 | 13.3 | 12.9 |
 | reset shortfall, reset and copies | 9.7, 6.7 | 10.5, 6.6 | 9.3, 6.8 |
 | input device | 12.8 | 12.1 | 13.8 |
-| folding sink and its resistors | 8.5 | 7.2 | 10.4 |
-| rest of the amplifier | 6.3 | 5.5 | 8.0 |
-| shaper resistors | 34.0 | 32.6 | 37.9 |
-| OTAs | 13.7 | 13.2 | 15.1 |
-| bias | 10.5 | 10.0 | 11.7 |
-| discriminator | 3.3 | 3.0 | 4.0 |
+| folding sink and its resistors | 8.6 | 7.5 | 10.4 |
+| rest of the amplifier | 6.5 | 6.0 | 8.1 |
+| shaper resistors | 34.1 | 32.7 | 38.1 |
+| OTAs | 13.8 | 13.3 | 15.2 |
+| bias | 11.2 | 13.0 | 12.0 |
+| discriminator | 3.4 | 3.0 | 4.0 |
 | rest of the testbench (references, trim pins) | 1.6 | 1.5 | 1.9 |
 
 The bias share comes mostly from the constant-gm core, which reaches
 shaper_out through the discriminator's large input pair behind the 100 kOhm
-output resistor.
+output resistor. It rose from 10.0 to 13.0 e- at ss_cold with the reset
+hold, which returned the sink line's filter to vdd through PMOS capacitors.
+Which device in the bias carries the rise was not traced.
 
 The threshold testbench refers a threshold 0.1 V above vbl to the input with
 the gain of the chosen code, takes the baseline against vbl from an operating
 point, and finds the comparator's rising trip with a slow ramp of vth. Over 30
-fixed-seed samples at tt the threshold scatters by 536 e- rms: the baseline by
-506 e- (6.0 mV) and the comparator by 58 e- (0.68 mV). The 250 e- stretch stays
+fixed-seed samples at tt the threshold scatters by 671 e- rms: the baseline by
+660 e- (7.8 mV) and the comparator by 58 e- (0.69 mV). The 250 e- stretch stays
 unmet because of the shaper baseline, which the later cluster's trim DAC is
-planned to take out. The hysteresis is 2.1 to 3.0 mV.
+planned to take out. The hysteresis is 2.0 to 3.0 mV. The figure was 536 e-
+before the reset hold was added. Over 100 samples at tt (`signoff sim
+signoff/channel.toml threshold --corner tt --samples 100`) the testbench
+gives 629 e- now and 584 e- on the circuit before the change, so most of the
+move comes from the 30-sample estimate itself.
 
 ![shaper_out, hit and the injection switch during the system testbench at tt](doc/figures/system_tt.png)
 
 The plot comes from `make system` (tt, extracted core). The first four
 injections are counted against a threshold 40 mV above vbl, and the last four
 fall below a threshold 250 mV above it. Each injection's rising edge gives the
-negative pulse and its falling edge the counted one. The spike at 4.5 us is
-the trim moving from code 0, where reset leaves it, to code 1 when the update
-register takes the first configuration.
+negative pulse and its falling edge the counted one. At 4.5 us the trim moves
+from code 0, where reset leaves it, to code 1 when the update register takes
+the first configuration, which no longer shows: it gave a 30 mV spike and
+deepened the first pulse while idle trim units were held at vss. The small
+mark at 61 us is vth stepping from 40 to 250 mV over the baseline.
 
 ### Model
 
@@ -155,39 +175,44 @@ signoff/channel.toml) runs the transistor channel's trim search, then the
 amplifier, each integrator and the discriminator alone at that corner and
 code, fits the model's parameters in Python (icefield/fit.py), and compares
 the model's peak for 10,000 electrons with the transistors'. In the CI run
-the model lay 1.41 % below the extracted channel at tt, 1.54 % at ss_cold and
-1.28 % at ff_hot. The slow share (8.9 % of the step over 1.4 us at tt) is the
-reset gates' bias following the well that vcsa drives (doc/design_notes.rst).
+the model lay 1.38 % below the extracted channel at tt, 1.52 % at ss_cold and
+1.23 % at ff_hot. The slow share (10.8 % of the step over 0.75 us at tt) is the
+reset gates' bias following the well that vcsa drives (Design notes, "Slow
+share of the amplifier step").
 model/channel_tt.spice keeps the card fitted at tt for the sequencer
 testbench (`make model-card`).
 
 `make linewidth` runs the model fitted at tt under a 122 keV line (27,600
 electrons) with 2,000 seeded Poisson arrivals at 12.5 kHz, finds each pulse
 height in Python and adds the ENC of the noise testbench at tt in quadrature.
-It was run on 2026-12-22 on the extracted core's fit: the line is 99 e-
-(439 eV) FWHM at 0.4 pA and 107 e- (472 eV) at 20 pA. Pile-up merged 38 of
-the 2,000 events and moved 63 heights by more than 2 %, and it widens the
-line's core by only 0.2 e-. It is an estimate because the model is noiseless.
+It was last run on 2026-12-22 on the extracted core's fit of this circuit:
+the line is 100 e- (442 eV) FWHM at 0.4 pA and 107 e- (475 eV) at 20 pA.
+Pile-up merged 39 of the 2,000 events and moved 60 heights by more than 2 %,
+and it widens the line's core by only 0.2 e-. It is an estimate because the model is noiseless.
 `make scurve` steps the test charge through the model with a seeded trrandom
-noise current scaled to the ENC, and gives a width of 44.9 e- against 42.2 e-
-of ENC at 0.4 pA. Both are plotted in doc/datasheet.rst.
+noise current scaled to the ENC, and gives a width of 42.6 e- against 42.4 e-
+of ENC at 0.4 pA. Both are plotted in the datasheet.
 
 ### Crossings
 
 `make crossings` runs each block's shortest testbench (loops, pulse,
 testpulse, threshold, startup) once at the four crossings, on the extracted
-core. It was run on 2026-12-22 and every row is met there:
+core. It was last run on 2026-12-22 on this circuit and every row is met
+there, with vcsa - anode at 0.18 to 0.25 V at the end of each start-up:
 
 | Crossing | Code | Peaking (us) | Test gain error (%) | Lowest vcsa (V) | INT1, INT2 PM (deg) | Baseline start-up (us) | Hysteresis (mV) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 70 C | 1 | 1.049 | 0.16 | 0.68 | 82.1, 86.6 | 107.0 | 2.66 |
-| ff, 1.62 V, 70 C | 0 | 1.036 | 1.09 | 0.68 | 81.6, 86.9 | 122.6 | 2.75 |
-| ff, 1.98 V, 70 C, res and cap high | 0 | 1.275 | 0.66 | 1.08 | 85.2, 88.2 | 168.4 | 2.74 |
-| ss, 1.62 V, 0 C, res and cap low | 3 | 0.917 | 0.06 | 0.51 | 79.6, 86.6 | 67.4 | 2.49 |
+| ss, 1.62 V, 70 C | 1 | 1.054 | 0.23 | 0.67 | 85.7, 86.7 | 93.7 | 2.66 |
+| ff, 1.62 V, 70 C | 0 | 1.040 | 1.29 | 0.67 | 85.0, 87.1 | 86.7 | 2.75 |
+| ff, 1.98 V, 70 C, res and cap high | 0 | 1.278 | 0.78 | 1.08 | 89.8, 88.4 | 94.0 | 2.68 |
+| ss, 1.62 V, 0 C, res and cap low | 3 | 0.923 | 0.08 | 0.50 | 82.3, 86.7 | 102.3 | 2.49 |
 
 The slow-passive crossing first peaked at 1.3016 us, which shortened the
-shaper's resistors by 3 %, and the test pulse first read 5 to 8 % high until
-its charge counted the drawn capacitor's edge (doc/design_notes.rst).
+shaper's resistors by 3 %, the test pulse first read 5 to 8 % high until
+its charge counted the drawn capacitor's edge, and the reset hold first took
+the same crossing's baseline start-up to 219.5 us until vref's filter was
+returned to vdd (Design notes, "Shaper" and "Charge-sensitive amplifier and
+bias").
 
 ### Sequencer testbench
 
@@ -246,11 +271,15 @@ lasts 60 ns, and prints it.
   meant to take it out.
 - Only csa_core is drawn. The shaper, discriminator and bias are simulated as
   schematics with estimated wire loads.
-- Three changes to the architecture were made during the design: the vcr
-  trim units return to vss, a 100 kOhm resistor with the 1 pF load adds a
-  fourth pole, and shaper_out drives the diode side of the discriminator's
-  mirror. The independent review that the specification asks for when the
-  architecture changes has not been held for them.
+- The third round of the design review (Design review of the channel plan,
+  "Third round, after the design changes") read the
+  three changes made to the architecture during the design. Its dead-start
+  and trim-write faults are fixed in the circuit. Its output-load, vth-source
+  and pulse-threshold faults are met by the datasheet's integration notes,
+  and two circuit fixes are left for the next revision: a 50 kOhm output
+  resistor, which would let shaper_out drive more than 1 pF, and a reset
+  value of code 3 for ptrim, which would take away the disturbance of the
+  first trim write after power-up.
 - The line width and the S-curve are estimates from the noiseless model with
   the ENC of .noise added.
 
