@@ -240,7 +240,7 @@ of failed cases.
 | detector_in_window | a second hit from the detector 25 cycles into each window | 2 of 2, 4 hits |
 | detector_alone | no test charge, detector charge in two of three windows | 2 |
 | full_scale | 36,000 electrons | 2 of 2 |
-| short_hit | vtp found on the model alone for a 60 ns hit (43.9 mV at this card) | 3 of 3, every hit under 100 ns |
+| short_hit | vtp found on the model alone for a 60 ns hit (43.7 mV at this card) | 3 of 3, every hit under 100 ns |
 | hit_held_high | threshold 200 mV under the baseline | 2 of 2, hit never falls |
 | reset_mid_run | rst_n low 350 cycles into a run of 4 | busy ends, count and chain read 0 |
 | n_pulses_1023_first_16 | 1023 pulses at spacing 128, read after 16 | count 16, run still going |
@@ -250,10 +250,11 @@ pulses at the shortest spacing (131,000 cycles) takes more than an hour. In
 CI the testbench runs the first 18 periods of such a run, reads the count of
 16 over the chain between two windows without stopping the run, and ends it
 with rst_n. The whole run, with the count reaching 1023 and busy falling, is
-`make seq-full` (benches/seq_full.toml, outside CI). It was run on 2026-12-22
-on this model card and passed: 1023 injections of 64 cycles, busy for 130,944
-cycles, 1023 hits, and a count of 1023 read back over the chain, in 79 minutes
-of wall time on one core. The two decks of the CI
+`make seq-full` (benches/seq_full.toml, outside CI). It was last run on
+2026-12-22 on this model card and passed its checks: 1023 injections of
+64 cycles, busy for 130,944 cycles, 1023 hits, and a count of 1023 read back
+over the chain, in 85 minutes of wall time on one core while CI shared the
+machine. The two decks of the CI
 testbench run side by side, one thread each, in about 5 minutes of wall time.
 The planted fault (tests/faults/sequencer_counts_every_hit.patch) counts
 every rising edge of the synchronised hit during a run.
