@@ -93,8 +93,11 @@ fails the peaking row at ss_cold, and a sequencer that counts every hit fails
 seq_bench. The core's own configuration (signoff/csa_core.toml) passes zero
 DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
-and its planted layout fault, which LVS catches. That CI run took 699 s of
-wall time on 8 cores, while one core was busy with `make seq-full`. The only
+and its planted layout fault, which LVS catches. That CI run (commit 44a4a1d)
+took 699 s of wall time on 8 cores, while one core was busy with `make
+seq-full`. A second clean-clone run on a0236bc, which changed only the
+documents and their figures, gave the same figures in 965 s under the same
+load. The only
 row of signoff/pending is the later 4 x 4 cluster.
 
 The startup testbench also prints vcsa - anode at the end of its 300 us run,
@@ -188,7 +191,8 @@ height in Python and adds the ENC of the noise testbench at tt in quadrature.
 It was last run on 2026-12-22 on the extracted core's fit of this circuit:
 the line is 100 e- (442 eV) FWHM at 0.4 pA and 107 e- (475 eV) at 20 pA.
 Pile-up merged 39 of the 2,000 events and moved 60 heights by more than 2 %,
-and it widens the line's core by only 0.2 e-. It is an estimate because the model is noiseless.
+and it widens the line's core by only 0.2 e-. It is an estimate because the
+model is noiseless.
 `make scurve` steps the test charge through the model with a seeded trrandom
 noise current scaled to the ENC, and gives a width of 42.6 e- against 42.4 e-
 of ENC at 0.4 pA. Both are plotted in the datasheet.
@@ -211,8 +215,7 @@ The slow-passive crossing first peaked at 1.3016 us, which shortened the
 shaper's resistors by 3 %, the test pulse first read 5 to 8 % high until
 its charge counted the drawn capacitor's edge, and the reset hold first took
 the same crossing's baseline start-up to 219.5 us until vref's filter was
-returned to vdd (Design notes, "Shaper" and "Charge-sensitive amplifier and
-bias").
+returned to vdd (Design notes).
 
 ### Sequencer testbench
 
