@@ -60,7 +60,7 @@ system: rtl layout
 	$(PYTHON) -m icefield.plots system build/signoff/channel.sim.system/spec/system/tt build/plots/system_tt.png
 
 # outside CI: each block's shortest testbench at the four crossings
-CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low
+CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low,ff_hot_split,ss_cold_split
 crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
 

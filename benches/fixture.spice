@@ -27,8 +27,8 @@ rhigh vdd inj_b 1k
 
 * trim code {ptrim} from the tester through 1 kOhm
 .subckt trim_pins ptrim0 ptrim1
-vbit0 nbit0 0 {vdd*(ptrim-2*floor(ptrim/2))}
+vbit0 nbit0 0 {vddd*(ptrim-2*floor(ptrim/2))}
 rbit0 nbit0 ptrim0 1k
-vbit1 nbit1 0 {vdd*floor(ptrim/2)}
+vbit1 nbit1 0 {vddd*floor(ptrim/2)}
 rbit1 nbit1 ptrim1 1k
 .ends trim_pins

@@ -39,7 +39,7 @@ class Pin:
         self.points.append((time + EDGE, level))
 
     def pwl(self, name, node):
-        text = " ".join(f"{time * 1e9:.3f}n {'{vdd}' if level else '0'}" for time, level in self.points)
+        text = " ".join(f"{time * 1e9:.3f}n {'{vddd}' if level else '0'}" for time, level in self.points)
         return f"v{name} {node} 0 pwl({text})"
 
 
@@ -95,11 +95,12 @@ def deck():
         ".include benches/fixture.spice",
         '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]',
         "",
-        "vdd vdd 0 {vdd}",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
         "xdet anode 0 detector",
         "",
         "* tester references",
-        "iiref vdd iref 1u",
+        "iiref vdda iref 1u",
         "ciref iref 0 2p",
         f"vvtp nvtp 0 {vtp:.5f}",
         "rvtp nvtp vtp 1k",
@@ -110,7 +111,7 @@ def deck():
         "rth nthr vth 10k",
         "",
         "* tester pins, 1 kOhm and 5 fF each",
-        "vclk clk_s 0 pulse(0 {vdd} 49n 2n 2n 48n 100n)",
+        "vclk clk_s 0 pulse(0 {vddd} 49n 2n 2n 48n 100n)",
         reset.pwl("rst", "rst_s"),
         shift.pwl("shift", "shift_s"),
         sdi.pwl("sdi", "sdi_s"),
@@ -122,7 +123,7 @@ def deck():
         lines.append(f"c{pin} {node} 0 5f")
     lines += [
         "",
-        "xch anode iref vth vtp vbl shaper_out hit clk rst_n shift sdi sdo start busy vdd 0 channel",
+        "xch anode iref vth vtp vbl shaper_out hit clk rst_n shift sdi sdo start busy vdda 0 vddd 0 channel",
         "cload shaper_out 0 1p",
         "chit hit 0 1p",
         "csdo sdo 0 5f",

@@ -7,13 +7,14 @@ linearity: shaper peak for nine charges from 0 to 36,000 electrons
 .include cells/channel.spice
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-xrefs iref vth vtp vdd tester_refs vth_level={vdd}
-xidle inj inj_b vdd idle_injection
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xrefs iref vth vtp vdda tester_refs vth_level={vdd}
+xidle inj inj_b vddd idle_injection
 vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 
@@ -22,7 +23,7 @@ chit hit 0 2f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(shaper_out) v(xch.vcsa) v(vdd)
+save v(shaper_out) v(xch.vcsa) v(vdda)
 set index = 0
 foreach charge 0 4500 9000 13500 18000 22500 27000 31500 36000
   alterparam charge = $charge
@@ -34,8 +35,8 @@ foreach charge 0 4500 9000 13500 18000 22500 27000 31500 36000
 end
 meas tran vcsa_max max v(xch.vcsa) from=19u to=30u
 meas tran shaper_max max v(shaper_out) from=19u to=30u
-let vcsa_headroom = v(vdd)[0]-vcsa_max
-let shaper_headroom = v(vdd)[0]-shaper_max
+let vcsa_headroom = v(vdda)[0]-vcsa_max
+let shaper_headroom = v(vdda)[0]-shaper_max
 echo "vcsa_headroom_v = $&vcsa_headroom"
 echo "shaper_headroom_v = $&shaper_headroom"
 .endc

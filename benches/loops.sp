@@ -4,12 +4,13 @@ loops: phase margins of the CSA and the two shaper integrators
 .include cells/channel.spice
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-xrefs iref vth vtp vdd tester_refs vth_level={vdd}
-xidle inj inj_b vdd idle_injection
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xrefs iref vth vtp vdda tester_refs vth_level={vdd}
+xidle inj inj_b vddd idle_injection
 xdet anode 0 detector
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

@@ -10,19 +10,20 @@ model_csa: charge amplifier step and return, then a test injection, loaded by th
 .include cells/channel.spice
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-xrefs iref vth vtp vdd tester_refs vth_level={vdd} vtp_level={vtp_level}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xrefs iref vth vtp vdda tester_refs vth_level={vdd} vtp_level={vtp_level}
 vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 
 * injection switches, break before make, through 1 kOhm
-vinj ninj 0 pwl(0 0 {inject_start} 0 {inject_start+2n} {vdd} {inject_stop} {vdd} {inject_stop+2n} 0)
+vinj ninj 0 pwl(0 0 {inject_start} 0 {inject_start+2n} {vddd} {inject_stop} {vddd} {inject_stop+2n} 0)
 rinj ninj inj 1k
-vinjb ninjb 0 pwl(0 {vdd} {inject_start-5n} {vdd} {inject_start-3n} 0 {inject_stop+5n} 0 {inject_stop+7n} {vdd})
+vinjb ninjb 0 pwl(0 {vddd} {inject_start-5n} {vddd} {inject_start-3n} 0 {inject_stop+5n} 0 {inject_stop+7n} {vddd})
 rinjb ninjb inj_b 1k
 
 .control

@@ -4,10 +4,11 @@ model_discriminator: delay at 10 mV overdrive, then trip points on a slow triang
 .include benches/fixture.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-vdd vdd 0 {vdd}
-iiref vdd iref 1u
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iiref vdda iref 1u
 ciref iref 0 2p
-xbias iref vbn_csa vbc vbp_csa vbl vgr vbn vbp vdd 0 bias
+xbias iref vbn_csa vbc vbp_csa vbl vgr vbn vbp vdda 0 bias
 
 * vth 0.1 V above vbl through the tester's 10 kOhm
 vvth nvth vbl {vth_above}
@@ -18,8 +19,8 @@ rvth nvth vth 10k
 vin nin vbl pwl(0 {vth_above-8m} 5u {vth_above-8m} 5.002u {vth_above+10m} 10u {vth_above+10m}
 + 10.002u {vth_above-8m} 15u {vth_above-8m} 95u {vth_above+8m} 175u {vth_above-8m})
 rin nin in 1k
-xdisc in vth hit vbp vbn vdd 0 discriminator
-xbuf hit 0 0 vdd vdd hit_out sky130_fd_sc_hd__buf_2
+xdisc in vth hit vbp vbn vdda 0 vddd 0 discriminator
+xbuf hit 0 0 vddd vddd hit_out sky130_fd_sc_hd__buf_2
 chit hit_out 0 5f
 
 .control

@@ -4,10 +4,11 @@ model_integrator1: first integrator, a 10 mV step at vcr, loaded by the second
 .param level=10m
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-iiref vdd iref 1u
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iiref vdda iref 1u
 ciref iref 0 2p
-xbias iref vbn_csa vbc vbp_csa vbl vgr vbn vbp vdd 0 bias
+xbias iref vbn_csa vbc vbp_csa vbl vgr vbn vbp vdda 0 bias
 xtrim ptrim0 ptrim1 trim_pins
 
 * step from vbl's rest level, through 1 kOhm
@@ -15,11 +16,11 @@ xtrim ptrim0 ptrim1 trim_pins
 * block and move vbl itself, so the level is taken from an operating point.
 vstep nstep 0 pwl(0 {rest} 5u {rest} 5.01u {rest+level} 15u {rest+level} 15.01u {rest})
 rstep nstep vcr 1k
-xint1 vcr int1_out vbl ptrim0 ptrim1 vbp vbn vdd 0 integrator1
-xint2 int1_out shaper_out vbl ptrim0 ptrim1 vbp vbn vdd 0 integrator2
+xint1 vcr int1_out vbl ptrim0 ptrim1 vbp vbn vdda 0 integrator1
+xint2 int1_out shaper_out vbl ptrim0 ptrim1 vbp vbn vdda 0 integrator2
 vvth nvth 0 {rest+0.1}
 rvth nvth vth 10k
-xdisc shaper_out vth hit vbp vbn vdd 0 discriminator
+xdisc shaper_out vth hit vbp vbn vdda 0 vddd 0 discriminator
 cload shaper_out 0 1p
 chit hit 0 5f
 

@@ -10,13 +10,14 @@ noise: equivalent noise charge at the shaper output
 .include cells/channel.spice
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-xrefs iref vth vtp vdd tester_refs vth_level={vdd}
-xidle inj inj_b vdd idle_injection
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xrefs iref vth vtp vdda tester_refs vth_level={vdd}
+xidle inj inj_b vddd idle_injection
 vdrive drive 0 dc 0 ac 1 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

@@ -1,26 +1,29 @@
-supply: shaper response to a 10 mV supply step, and the supply noise that adds 10 % to the ENC
+supply: shaper response to 10 mV steps of each supply, and the analog supply noise that adds 10 % to the ENC
 .param ileak=20p
 .param charge=20000
 .param arrival=20u
 .param step={charge*1.602177e-19/200f}
 .param supply_step=10m
 .param supply_at=50u
+.param logic_at=90u
 .param ptrim=1
 .include cells/channel.spice
 .include benches/fixture.spice
 
-* supply through 1 Ohm, stepped by 10 mV in 10 ns at 50 us
-* The resistor is held at 27 C, so its noise density is 4kTR = 1.657e-20 V2/Hz
+* supplies through 1 Ohm, vdda stepped by 10 mV in 10 ns at 50 us and vddd at 90 us
+* The analog resistor is held at 27 C, so its noise density is 4kTR = 1.657e-20 V2/Hz
 * at every corner and its share of the output noise gives the supply transfer.
 vsupply nsupply 0 dc {vdd} pwl(0 {vdd} {supply_at} {vdd} {supply_at+10n} {vdd+supply_step})
-rsupply nsupply vdd 1 temp=27
+rsupply nsupply vdda 1 temp=27
+vlogic nlogic 0 dc {vddd} pwl(0 {vddd} {logic_at} {vddd} {logic_at+10n} {vddd+supply_step})
+rlogic nlogic vddd 1 temp=27
 
-xrefs iref vth vtp vdd tester_refs vth_level={vdd}
-xidle inj inj_b vdd idle_injection
+xrefs iref vth vtp vdda tester_refs vth_level={vdd}
+xidle inj inj_b vddd idle_injection
 vdrive drive 0 dc 0 ac 1 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 
@@ -38,12 +41,12 @@ set wr_vecnames
 * settled baseline shift, from two operating points
 op
 set baseline_low = $&v(shaper_out)
-set supply_low = $&v(vdd)
+set supply_low = $&v(vdda)
 set source_low = $&v(nsupply)
 let source_high = v(nsupply) + 10m
 alter vsupply dc = $&source_high
 op
-let baseline_shift_mv = (v(shaper_out) - $baseline_low)/(v(vdd) - $supply_low)*10
+let baseline_shift_mv = (v(shaper_out) - $baseline_low)/(v(vdda) - $supply_low)*10
 alter vsupply dc = $source_low
 echo "baseline_shift_mv = $&baseline_shift_mv"
 
@@ -54,17 +57,22 @@ let channel_rms = sqrt(onoise_total^2 - onoise_total_rsupply^2)
 set supply_rms_value = $&supply_rms
 set channel_rms_value = $&channel_rms
 
-* detector charge at 20 us for the gain, supply step at 50 us
-save v(shaper_out) v(vdd)
-tran 5n 90u 0 5n
+* detector charge at 20 us for the gain, supply steps at 50 and 90 us
+save v(shaper_out) v(vdda) v(vddd)
+tran 5n 130u 0 5n
 meas tran charge_base avg v(shaper_out) from=15u to=20u
 meas tran charge_top max v(shaper_out) from=20u to=30u
 meas tran step_base avg v(shaper_out) from=45u to=50u
 meas tran step_top max v(shaper_out) from=50u to=90u
 meas tran step_bottom min v(shaper_out) from=50u to=90u
 meas tran step_end avg v(shaper_out) from=85u to=90u
-meas tran supply_before avg v(vdd) from=45u to=50u
-meas tran supply_after avg v(vdd) from=85u to=90u
+meas tran supply_before avg v(vdda) from=45u to=50u
+meas tran supply_after avg v(vdda) from=85u to=90u
+meas tran logic_base avg v(shaper_out) from=85u to=90u
+meas tran logic_top max v(shaper_out) from=90u to=130u
+meas tran logic_bottom min v(shaper_out) from=90u to=130u
+meas tran logic_before avg v(vddd) from=85u to=90u
+meas tran logic_after avg v(vddd) from=125u to=130u
 wrdata supply.dat v(shaper_out)
 
 let gain = (charge_top - charge_base)/20000
@@ -75,9 +83,17 @@ end
 let supply_step_e = excursion/gain
 let supply_shift_mv = (step_end - step_base)*1e3
 let vdd_step_mv = (supply_after - supply_before)*1e3
+let logic_excursion = logic_top - logic_base
+if logic_base - logic_bottom > logic_excursion
+  let logic_excursion = logic_base - logic_bottom
+end
+let logic_step_e = logic_excursion/gain
+let vddd_step_mv = (logic_after - logic_before)*1e3
 echo "gain_v_per_e = $&gain"
 echo "vdd_step_mv = $&vdd_step_mv"
 echo "supply_step_e = $&supply_step_e"
+echo "vddd_step_mv = $&vddd_step_mv"
+echo "logic_step_e = $&logic_step_e"
 echo "supply_shift_mv = $&supply_shift_mv"
 
 * White density on the supply whose share, added in power, raises this run's

@@ -11,17 +11,18 @@ testpulse: injected against detector charge, 36,000 electrons each
 .include cells/injection_driver.spice
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-xrefs iref vth vtp vdd tester_refs vth_level={vdd} vtp_level={vtp_level}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xrefs iref vth vtp vdda tester_refs vth_level={vdd} vtp_level={vtp_level}
 vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step*detector_on})
 xdet anode drive detector
 
 * 64 cycles of the 10 MHz clock, so the falling edge is at the arrival time
-vinject ninject 0 pwl(0 0 13.6u 0 13.605u {vdd*inject_on} {arrival} {vdd*inject_on} {arrival+5n} 0)
+vinject ninject 0 pwl(0 0 13.6u 0 13.605u {vddd*inject_on} {arrival} {vddd*inject_on} {arrival+5n} 0)
 rinject ninject inject 1k
-xdrv inject inj inj_b vdd 0 injection_driver
+xdrv inject inj inj_b vddd 0 injection_driver
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 

@@ -10,18 +10,19 @@ threshold: discriminator threshold in electrons, baseline and comparator parts
 .include cells/channel.spice
 .include benches/fixture.spice
 
-vdd vdd 0 {vdd}
-iiref vdd iref 1u
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iiref vdda iref 1u
 ciref iref 0 2p
 vvth nvth 0 dc {vth_level} pwl(0 {ramp_high} 5u {ramp_high} 125u {ramp_low} 245u {ramp_high})
 rvth nvth vth 10k
 vvtp nvtp 0 0
 rvtp nvtp vtp 1k
-xidle inj inj_b vdd idle_injection
+xidle inj inj_b vddd idle_injection
 vdrive drive 0 pwl(0 0 {arrival} 0 {arrival+100n} {-step})
 xdet anode drive detector
 xtrim ptrim0 ptrim1 trim_pins
-xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdd 0 channel_analog
+xch anode iref vth vtp vbl shaper_out hit inj inj_b ptrim0 ptrim1 vdda 0 vddd 0 channel_analog
 cload shaper_out 0 1p
 chit hit 0 2f
 
@@ -31,7 +32,7 @@ chit hit 0 2f
 * baseline against vbl
 op
 let baseline = v(shaper_out) - v(vbl)
-let half_supply = v(vdd)/2
+let half_supply = v(vddd)/2
 let sweep_high = v(shaper_out) + 0.012
 let sweep_low = v(shaper_out) - 0.012
 set input_level = "$&v(shaper_out)"

@@ -10,11 +10,12 @@ class CommandError(RuntimeError):
 
 
 def environment(*names):
-    """The named SIGNOFF_ variables, SIGNOFF_VDD as a number."""
+    """The named SIGNOFF_ variables, the supplies SIGNOFF_VDD and SIGNOFF_VDDD as numbers."""
     try:
         values = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in names}
-        if "vdd" in values:
-            values["vdd"] = float(values["vdd"])
+        for supply in ("vdd", "vddd"):
+            if supply in values:
+                values[supply] = float(values[supply])
     except (KeyError, ValueError) as error:
         raise CommandError(f"signoff environment missing or unreadable ({error})") from error
     return values

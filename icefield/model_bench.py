@@ -108,7 +108,7 @@ def trace(folder, name, columns):
     return measure.read_wrdata(os.path.join(folder, f"{name}.dat"), ["time", *columns])
 
 
-def fit_blocks(folder, supply):
+def fit_blocks(folder, logic_supply):
     csa = trace(folder, "model_csa", ["v(xch.vcsa)", "v(xch.vcr)", "v(shaper_out)", "v(anode)"])
     time, vcsa = csa["time"], csa["v(xch.vcsa)"]
     tau_reset = fit.fit_reset(time, vcsa, ARRIVAL, ARRIVAL + 30e-6, INJECT_EDGE - 25e-6)
@@ -135,10 +135,10 @@ def fit_blocks(folder, supply):
     parameters["v_high"], parameters["v_low"] = limits["v_high"], limits["v_low"]
 
     disc = trace(folder, "model_discriminator", ["v(in)", "v(vth)", "v(hit)"])
-    parameters.update(fit.fit_discriminator(disc["time"], disc["v(in)"], disc["v(vth)"], disc["v(hit)"], supply,
+    parameters.update(fit.fit_discriminator(disc["time"], disc["v(in)"], disc["v(vth)"], disc["v(hit)"], logic_supply,
                                             (15e-6, 95e-6), (95e-6, 175e-6)))
     step = trace(folder, "model_discriminator_step", ["v(hit)"])
-    parameters["tau_hit"] = fit.fit_hit_delay(step["time"], step["v(hit)"], supply, 5e-6, 10e-6)
+    parameters["tau_hit"] = fit.fit_hit_delay(step["time"], step["v(hit)"], logic_supply, 5e-6, 10e-6)
 
     # the whole channel's rest level, from the amplifier testbench
     parameters["v_base"] = measure.baseline(time, csa["v(shaper_out)"], ARRIVAL - 1e-6, ARRIVAL)
@@ -160,8 +160,8 @@ def model_card(parameters):
 def main():
     root = os.getcwd()
     try:
-        signoff = command.environment("dir", "header", "netlist", "vdd")
-        folder, header, netlist, supply = signoff["dir"], signoff["header"], signoff["netlist"], signoff["vdd"]
+        signoff = command.environment("dir", "header", "netlist", "vddd")
+        folder, header, netlist, logic_supply = signoff["dir"], signoff["header"], signoff["netlist"], signoff["vddd"]
         command.write_spiceinit(folder, root)
     except command.CommandError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -172,7 +172,7 @@ def main():
         code = int(printed_value(log, "ptrim_code"))
         for name in ("csa", "integrator1", "integrator2", "discriminator"):
             simulate(f"model_{name}", BLOCK_DECKS[name], root, folder, header, netlist, {"ptrim": code})
-        parameters = fit_blocks(folder, supply)
+        parameters = fit_blocks(folder, logic_supply)
         with open(os.path.join(folder, "model_parameters.spice"), "w") as handle:
             handle.write(model_card(parameters))
         simulate("model_run", MODEL_DECK, root, folder, header, netlist)

@@ -77,7 +77,7 @@ class Pin:
         self.points.append((time, self.level))
         self.points.append((time + duration, level))
 
-    def pwl(self, scale="{vdd}"):
+    def pwl(self, scale="{vddd}"):
         words = []
         for time, level in self.points:
             value = f"{level:.6g}" if scale is None else (scale if level else "0")
@@ -385,9 +385,10 @@ def deck(title, tester, root, header):
         ".param ileak=0.4p",
         "",
         "vdd vdd 0 {vdd}",
+        "vddd vddd 0 {vddd}",
         "",
         "* tester pins, 1 kOhm and 5 fF each",
-        "vclk clk_s 0 pulse(0 {vdd} 49n 2n 2n 48n 100n)",
+        "vclk clk_s 0 pulse(0 {vddd} 49n 2n 2n 48n 100n)",
         f"vrst rst_s 0 {tester.rst_n.pwl()}",
         f"vshift shift_s 0 {tester.shift.pwl()}",
         f"vsdi sdi_s 0 {tester.sdi.pwl()}",
@@ -409,7 +410,7 @@ def deck(title, tester, root, header):
         f"vdrive drive 0 {tester.drive.pwl(scale=None)}",
         "xdet anode drive detector",
         "",
-        "xseq clk rst_n shift sdi start hit sdo busy inj inj_b ptrim0 ptrim1 vdd 0 sequencer_cosim",
+        "xseq clk rst_n shift sdi start hit sdo busy inj inj_b ptrim0 ptrim1 vddd 0 sequencer_cosim",
         "nch anode vtp inj vth shaper_out hit vdd 0 icefield",
         "",
         "* switch gates, trim inputs and wires of the channel",
