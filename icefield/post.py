@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from icefield import measure
+from icefield import dac, measure
 
 ARRIVAL = 20e-6
 BASE_FROM = 19e-6
@@ -180,6 +180,17 @@ def system_figures(folder):
     }
 
 
+def trim_dac_figures(folder):
+    table = measure.read_wrdata(os.path.join(folder, "trim_dac.dat"), ["code", "level"], traces=False)
+    return dac.trim_figures(table["code"], table["level"])
+
+
+def threshold_dac_figures(folder):
+    names = ["code", "vthl", "vthh", "vbl_ref"]
+    table = measure.read_wrdata(os.path.join(folder, "threshold_dac.dat"), names, traces=False)
+    return dac.threshold_figures(table["code"], table["vthl"], table["vthh"], table["vbl_ref"])
+
+
 FIGURES = {
     "noise": noise_figures,
     "pulse": pulse_figures,
@@ -188,6 +199,8 @@ FIGURES = {
     "testpulse": testpulse_figures,
     "startup": startup_figures,
     "system": system_figures,
+    "trim_dac": trim_dac_figures,
+    "threshold_dac": threshold_dac_figures,
 }
 
 

@@ -184,6 +184,25 @@ def seq_bench_case():
     (HERE / "seq_bench_plan.json").write_text(json.dumps(plan, indent=1) + "\n")
 
 
+def dac_cases():
+    """A trim DAC with one level 2.1 mV high, and a threshold DAC with a 0.3 mV bow."""
+    for folder in ("trim_dac", "threshold_dac"):
+        (HERE / folder).mkdir(exist_ok=True)
+
+    codes = np.arange(64)
+    levels = 0.85 + 1.4e-3 * codes
+    levels[32] += 2.1e-3
+    write("trim_dac/trim_dac.dat", ["code", "level"], np.column_stack([codes, levels]))
+
+    codes = np.arange(256)
+    reference = 0.88 + 0.2e-3 * np.sin(codes / 10)
+    fraction = codes / 255
+    low = reference - 0.044 + 0.5e-3 + 1e-3 * codes + 0.3e-3 * 4 * fraction * (1 - fraction)
+    high = low + 0.088
+    write("threshold_dac/threshold_dac.dat", ["code", "vthl", "vthh", "vbl_ref"],
+          np.column_stack([codes, low, high, reference]))
+
+
 if __name__ == "__main__":
     seq_bench_case()
     pulse_case()
@@ -191,3 +210,4 @@ if __name__ == "__main__":
     noise_case()
     testpulse_case()
     recovery_case()
+    dac_cases()
