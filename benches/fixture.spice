@@ -32,3 +32,26 @@ rbit0 nbit0 ptrim0 1k
 vbit1 nbit1 0 {vddd*floor(ptrim/2)}
 rbit1 nbit1 ptrim1 1k
 .ends trim_pins
+
+* a pixel's iref input, as its bias block's diode
+.subckt pixel_iref iref vss
+xd iref iref n1 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xr2 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xr3 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=32
+xr4 n4 vss vss sky130_fd_pr__res_high_po w=0.35 l=32
+.ends pixel_iref
+
+* a pixel's trim DAC between the threshold lines: 100 kOhm at its heaviest,
+* 0.1 pF on each line, and its 3 pF output filter reached through the ladder
+* (250 kOhm or more in the cell, 50 kOhm here to be safe)
+.subckt pixel_load vthh vthl vss
+xr1 vthh n1 vss sky130_fd_pr__res_high_po w=0.35 l=24
+xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=24
+xr3 n2 n3 vss sky130_fd_pr__res_high_po w=0.35 l=24
+xr4 n3 vthl vss sky130_fd_pr__res_high_po w=0.35 l=24
+xch vthh vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcl vthl vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xcf1 n2 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcf2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+.ends pixel_load

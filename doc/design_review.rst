@@ -409,3 +409,98 @@ crossing to hit is 100 to 120 ns at full scale, the shortest hit seen is
 149 ns, and a baseline 1 mV over vth keeps hit high through a full-scale pulse.
 The reviewers did not check mismatch, the crossings beyond one, supply and
 substrate coupling into the discriminator, or the cluster's shared vth line.
+
+Fourth round, the cluster
+-------------------------
+
+The plan for the 4 x 4 cluster and the supply split was read by one reviewer
+with no part in it, who worked its cases by hand and in short decks at tt on
+the extracted core. Each finding was checked before the plan was fixed. The
+cluster's own blocks (the pixel's trim DAC and buffer, the shared threshold
+DAC and the reference mirror) are now built and tested on one pixel. The
+16-pixel testbenches that cover some of these cases are the next stage, and
+are named below as planned (cluster_trim, cluster_flood, cluster_function,
+cluster_power and ``make cluster-system``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The whole cluster with its sequencer. The 10 MHz clock through d_cosim
+       sets about 44 time points a cycle whatever tmax is. 1, 4 and 8 clocked
+       channels take 2.0, 13.7 and 34.5 s of CPU a microsecond, so 16 pixels
+       over a 70 us run take 50 to 80 min a corner, past signoff's 30 min run
+       limit and the 30 min CI aim.
+     - major
+     - The cluster's analog testbenches run unclocked at every corner, with
+       the injection line and the configuration pins driven through real
+       source impedances. The whole cluster with its sequencer runs at tt
+       outside CI, and the logic's testbench runs around the model.
+     - The one-pixel testbenches of this stage (trim_dac, threshold_dac,
+       pixel_threshold, loops, startup) run unclocked. Planned:
+       cluster_trim, cluster_flood and cluster_function unclocked at every
+       corner, ``make cluster-system`` at tt outside CI. The CI wall time is
+       recorded in the README.
+   * - 26
+     - Comparator kick. The comparator draws about 1.1 pF times the slope of
+       shaper_out through vth, 0.9 uA on the rising edge at 36,000 e-.
+       Through a passive trim string 15 firing pixels would need the shared
+       lines under 15 Ohm up to 2 MHz. A 75 uA follower moves them about
+       7 mV (600 e-), and a pixel's own 4 kOhm string gives 3.6 mV.
+     - major
+     - Each pixel has an active buffer between its trim DAC and its
+       comparator, at most 500 Ohm up to 2 MHz, sinking and sourcing 1 uA,
+       its offset trimmed with the rest. The pixel trim may draw 6 uA.
+     - trim_dac.zout_ohm and trim_dac.supply_ua at every corner,
+       trim_dac.load_shift_mv printed, loops.trim_pm_deg. Planned: the
+       quiet pixel's vth and shaper_out and the shared lines in
+       cluster_flood.
+   * - 27
+     - Trim span taken from the supply. A span of 80 mV at 1.8 V is 72 mV at
+       1.62 V and 88 mV at 1.98 V, so a trim found at tt keeps 10 % of each
+       offset at the other CI corners (72 and 79 e- rms, up to 196 e- for the
+       extreme pixel).
+     - major
+     - The trim is found at each corner's own supply and temperature and
+       rechecked at 0 and 70 C in the same run. The datasheet states that
+       each 1 % of supply change after a trim brings back 1 % of every
+       offset. A bandgap reference is a later improvement.
+     - pixel_threshold.step_mv at every corner shows the step moving with
+       vdda. Planned: cluster_trim at every corner with its recheck, and the
+       cluster's page of the datasheet.
+   * - 28
+     - Logic power. About 700 flops at 10 MHz take some 0.32 mW before the
+       clock tree, so the cluster reaches 2.9 mW against a budget of 2.6 mW.
+     - minor
+     - The analog supply keeps the 2.6 mW budget. The logic's power is
+       counted apart on vddd, and the chain, update and counter clocks run
+       only while needed.
+     - The power testbench prints analog_uw and logic_uw apart, and its row
+       counts both. Planned: cluster_power and the cluster sequencer's
+       clock gating.
+   * - 29
+     - The locked corners had no second supply, and an included file cannot
+       be added to, so a deck using vddd failed at every CI corner.
+     - minor
+     - The locked corners carry vddd, equal to vdd. Split supplies are
+       crossings outside CI.
+     - signoff's lock check, every testbench (vddd from the corner), and
+       the two split-supply crossings of ``make crossings``.
+   * - 30
+     - The pixel's vref replica (a 4.8 x 0.25 um pfet) alone has 5.4 mV of
+       mismatch, so the spread to be trimmed is about 10.9 mV rms and a span
+       of +-40 mV covers only 3.7 sigma.
+     - minor
+     - The span is chosen from a 30-sample measurement of the pixel's
+       threshold with the shared DAC, at least 4 sigma each side, with a
+       step of at most 1.5 mV. The periphery's replica is four pixels' vref
+       branches in parallel.
+     - pixel_threshold.spread_mv over 30 samples at tt against the span,
+       and pixel_threshold.step_mv at every corner. Planned: the count of
+       pixels outside the span in cluster_trim.

@@ -15,6 +15,8 @@ ELECTRON = 1.602177e-19
 RECOVERY_BAND = 0.01
 SYSTEM_PULSES = 4
 SYSTEM_COUNT_BITS = 10
+THRESHOLD_LINES = ["v(vthl)", "v(vthh)"]
+THRESHOLD_BAND = 0.5e-3
 
 
 def run_folder():
@@ -122,7 +124,7 @@ def noise_figures(folder):
 
 def startup_figures(folder):
     bias_node = "v(xch.xbias.ngm)"
-    names = [NODE, bias_node]
+    names = [NODE, bias_node] + THRESHOLD_LINES
     final = measure.read_wrdata(os.path.join(folder, "startup_op.dat"), names, traces=False)
     trace = measure.read_wrdata(os.path.join(folder, "startup.dat"), ["time"] + names)
     bias_final = float(final[bias_node][0])
@@ -131,7 +133,10 @@ def startup_figures(folder):
         raise measure.MeasurementError("the bias is off at the operating point")
     bias = measure.settle_time(trace["time"], trace[bias_node], 0.0, bias_final, 0.02 * bias_final)
     baseline = measure.settle_time(trace["time"], trace[NODE], 0.0, baseline_final, 5e-3)
-    return {"bias_settle_us": bias * 1e6, "baseline_settle_us": baseline * 1e6}
+    lines = [measure.settle_time(trace["time"], trace[line], 0.0, float(final[line][0]), THRESHOLD_BAND)
+             for line in THRESHOLD_LINES]
+    return {"bias_settle_us": bias * 1e6, "baseline_settle_us": baseline * 1e6,
+            "threshold_settle_us": max(lines) * 1e6}
 
 
 def shift_bursts(time, clock, shift, data, level):

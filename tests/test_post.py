@@ -141,3 +141,26 @@ def test_recovery_fails_when_the_trace_ends_outside_the_band(tmp_path):
     # cut the trace at 30.2 us, inside the dip
     (tmp_path / "recovery.dat").write_text("\n".join(lines[:2 + 1510]) + "\n")
     assert post.main(["recovery", "--folder", str(tmp_path)]) == 1
+
+
+def test_startup_figures_from_case():
+    figures = post.startup_figures(CASES / "startup")
+    assert figures["bias_settle_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["baseline_settle_us"] == pytest.approx(100.0, abs=0.01)
+    # the later of the two lines, vthh at 150 us, not vthl at 60 us
+    assert figures["threshold_settle_us"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_startup_threshold_worst_line_in_either_order(tmp_path):
+    for name in ("startup.dat", "startup_op.dat"):
+        text = (CASES / "startup" / name).read_text()
+        swapped = text.replace("v(vthl)", "v(swap)").replace("v(vthh)", "v(vthl)").replace("v(swap)", "v(vthh)")
+        (tmp_path / name).write_text(swapped)
+    assert post.startup_figures(tmp_path)["threshold_settle_us"] == pytest.approx(150.0, abs=0.01)
+
+
+def test_startup_without_threshold_lines_fails(tmp_path):
+    for name in ("startup.dat", "startup_op.dat"):
+        text = (CASES / "startup" / name).read_text()
+        (tmp_path / name).write_text(text.replace("v(vthh)", "v(other)"))
+    assert post.main(["startup", "--folder", str(tmp_path)]) == 1

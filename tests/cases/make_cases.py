@@ -203,6 +203,25 @@ def dac_cases():
           np.column_stack([codes, low, high, reference]))
 
 
+def startup_case():
+    """Bias settled at 10 us, baseline at 100 us, vthh at 150 us and vthl at 60 us."""
+    folder = HERE / "startup"
+    folder.mkdir(exist_ok=True)
+    columns = ["time", "v(shaper_out)", "v(xch.xbias.ngm)", "v(vthl)", "v(vthh)"]
+    final = np.array([0.88, 0.25, 0.95, 1.04])
+    write("startup/startup_op.dat", columns[1:], final[np.newaxis, :])
+    time = np.arange(0, 300e-6, 0.5e-6)
+
+    def approach(value, settled, band):
+        # linear from 0 to the band's edge at the settling time, then inside it
+        before = time < settled - 1e-9
+        return np.where(before, value * time / settled - band * 2, value - band / 2)
+
+    data = np.column_stack([time, approach(0.88, 100e-6, 5e-3), approach(0.25, 10e-6, 5e-3),
+                            approach(0.95, 60e-6, 0.5e-3), approach(1.04, 150e-6, 0.5e-3)])
+    write("startup/startup.dat", columns, data)
+
+
 if __name__ == "__main__":
     seq_bench_case()
     pulse_case()
@@ -211,3 +230,4 @@ if __name__ == "__main__":
     testpulse_case()
     recovery_case()
     dac_cases()
+    startup_case()
