@@ -109,7 +109,7 @@ iramp 0 shaper_out dc 0 pulse(0 0 4u 12u 1u 100u 200u)
 * Values are kept in variables, because every analysis opens a plot of its own.
 let gain_uv = $trim_best_amplitude_v/10000*1e6
 set gain_uv = "$&gain_uv"
-save v(shaper_out) v(hit) v(xpix.vth) v(vbl_ref) v(vddd)
+save v(shaper_out) v(hit) v(xpix.vth) v(vbl_ref) v(vthl) v(vthh) v(vddd)
 op
 let logic = v(vddd)
 set logic = "$&logic"
@@ -125,9 +125,11 @@ foreach code 32 0 63
   let baseline = v(shaper_out)
   let vth_level = v(xpix.vth)
   let reference = v(vbl_ref)
+  let setting = v(vthl) + $code/64*(v(vthh) - v(vthl)) - v(vbl_ref)
   set baseline = "$&baseline"
   set vth_level = "$&vth_level"
   set reference = "$&reference"
+  set setting_mv_$code = "$&setting"
   alter iramp dc = 0.5u
   op
   let output_r = (v(shaper_out) - $baseline)/0.5u
@@ -145,7 +147,10 @@ foreach code 32 0 63
   set offset_mv_$code = "$&baseline_offset"
 end
 
-let spread_e = $threshold_mv_32/($gain_uv*1e-3)
+* The lines' own offset is common to a cluster, so the spread that each
+* pixel's trim must take out is its threshold less the lines' setting.
+let spread_mv = $threshold_mv_32 - $setting_mv_32*1e3
+let spread_e = spread_mv/($gain_uv*1e-3)
 let span_mv = $threshold_mv_63 - $threshold_mv_0
 let step_mv = span_mv/63
 let comparator_mv = $threshold_mv_32 - $vth_mv_32 + $offset_mv_32
@@ -156,7 +161,7 @@ echo "comparator_mv = $&comparator_mv"
 echo "threshold_low_mv = $threshold_mv_0"
 echo "threshold_mid_mv = $threshold_mv_32"
 echo "threshold_high_mv = $threshold_mv_63"
-echo "spread_mv = $threshold_mv_32"
+echo "spread_mv = $&spread_mv"
 echo "spread_e = $&spread_e"
 echo "span_mv = $&span_mv"
 echo "step_mv = $&step_mv"
