@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from icefield import measure
 from icefield.measure import MeasurementError
 
 
@@ -11,12 +12,7 @@ def transfer(codes, levels):
     The LSB is the end-point slope, so a transfer that falls from its first
     code to its last is an error and never a small figure.
     """
-    codes = np.asarray(codes, dtype=float)
-    levels = np.asarray(levels, dtype=float)
-    if codes.ndim != 1 or codes.shape != levels.shape or codes.size < 3:
-        raise MeasurementError("codes and levels must be equal 1-D lists of 3 or more")
-    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(levels))):
-        raise MeasurementError("non-finite code or level")
+    codes, levels = measure._pairs(codes, levels, "codes and levels")
     if not np.array_equal(codes, np.arange(codes.size)):
         raise MeasurementError(f"codes must run 0, 1, 2 ... without a gap, not {codes[:4].tolist()} ...")
 
