@@ -50,7 +50,7 @@ Operating conditions
      - Typ
      - Max
      - Unit
-   * - Supply vdd
+   * - Supplies vdda and vddd, each
      - 1.62
      - 1.80
      - 1.98
@@ -110,12 +110,17 @@ Ports
    * - Port
      - Direction
      - Description
-   * - vdd, vss
+   * - vdda, vssa
      - supply
-     - analog and logic supply, see the supply notes below
+     - analog supply of the CSA, the shaper, the bias and the comparator's
+       analog stages, see the supply notes below
+   * - vddd, vssd
+     - supply
+     - logic supply of the comparator's output inverters, the hit buffer,
+       the injection driver and the sequencer
    * - anode
      - in
-     - detector anode, the CSA's input, held near vdd - 0.9 V
+     - detector anode, the CSA's input, held near vdda - 0.9 V
    * - iref
      - in
      - 1 uA into the pin, sets the CSA's 46 uA input branch
@@ -134,7 +139,7 @@ Ports
        for at most 1 pF besides the discriminator, capacitive only
    * - hit
      - out
-     - discriminator output at vdd levels, through a kit buffer
+     - discriminator output at vddd levels, through a kit buffer
    * - clk, rst_n
      - in
      - tester clock and asynchronous reset, active low
@@ -255,12 +260,12 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - 0.05
      - 0.98
      - extracted, testpulse testbench, CI
-   * - Power at 1.8 V, 27 C (uW)
+   * - Power at 1.8 V, 27 C, vdda and vddd (uW)
      - 200
      - 135.7
      -
      -
-     - extracted, power testbench, CI
+     - extracted, power testbench, CI (vddd under 0.001 uW idle)
    * - Hits counted against pulses, whole channel and sequencer
      - 0 errors
      - 0
@@ -305,7 +310,7 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - extracted, supply testbench, ``make datasheet-runs``
    * - Threshold dispersion before trim (e- rms, stretch)
      - 250
-     - 671
+     - 669
      -
      -
      - extracted, threshold testbench, 30 samples, CI (unmet)
@@ -384,17 +389,27 @@ Integration notes
 -----------------
 
 Supply
-  The input device's source sits on vdd, so the supply is an input of the
-  channel. A 10 mV step on vdd gives a shaper excursion equal to 8,477
-  electrons at tt (10,064 at ss_cold, 7,043 at ff_hot, extracted, supply
-  testbench), so a step of 120 uV already looks like 100 electrons. White
-  noise on vdd of 26.1 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the ENC
-  at tt (22.2 at ss_cold, 34.9 at ff_hot). The channel needs its own quiet,
-  filtered analog supply, kept apart from the logic's, with digital activity
-  held off it during a measurement. Once settled, the baseline follows vdd
+  The channel has two supply domains. vdda feeds the amplifier, the shaper,
+  the bias and the comparator's analog stages, and vddd feeds the
+  comparator's output inverters, the hit buffer, the injection driver and
+  the sequencer. A signal crosses between them only into a gate. Both run
+  from 1.62 to 1.98 V, and either may sit at one end while the other sits
+  at the other (the two split-supply crossings of ``make crossings``).
+  A 10 mV step on vddd gives a shaper excursion of only 6.4 electrons at tt
+  (7.7 at ss_cold, 25.1 at ff_hot, extracted, supply testbench, run with
+  ``signoff sim benches/datasheet.toml supply`` on the split circuit).
+
+  The input device's source sits on vdda, so the analog supply is an input
+  of the channel. A 10 mV step on vdda gives a shaper excursion equal to
+  8,477 electrons at tt (10,064 at ss_cold, 7,043 at ff_hot, extracted,
+  same runs), so a step of 120 uV already looks like 100 electrons. White
+  noise on vdda of 26.1 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the
+  ENC at tt (22.2 at ss_cold, 34.9 at ff_hot). vdda must be quiet and
+  filtered, with digital activity held off it during a measurement. Once
+  settled, the baseline follows vdda
   almost one for one (9.9 mV for 10 mV), and its last few millivolts settle
   with a time constant of about 10 us. These figures halved when the sink
-  line's and vref's filters were returned to vdd for the reset hold (16,016
+  line's and vref's filters were returned to vdda for the reset hold (16,016
   electrons at tt before). Which of the two does it was not traced.
 
 Threshold
@@ -409,7 +424,7 @@ Threshold
   needs more than the static trip to fire: 0.7 to 1.8 mV over vth at
   10,000 e- (60 to 150 e-), 0.2 to 0.4 mV at 2,500 e- and 3 to 4 mV at
   36,000 e- (case 24), so thresholds are calibrated with S-curves from
-  injection. Before trim the threshold scatters by 671 e- rms from pixel to
+  injection. Before trim the threshold scatters by 669 e- rms from pixel to
   pixel over the CI run's 30 samples, mostly from the shaper's baseline
   (660 e-, 7.8 mV), so a per-pixel trim DAC is needed to reach the 250 e-
   stretch figure. Over 100 samples at tt the same testbench gives 629 e- rms
@@ -452,7 +467,7 @@ Area
 Open points
 -----------
 
-- The threshold dispersion stretch figure (250 e- rms) is not met: 671 e-
+- The threshold dispersion stretch figure (250 e- rms) is not met: 669 e-
   rms before trim over the CI run's 30 samples.
 - shaper_out drives 1 pF at most, and the first trim write after power-up
   disturbs the channel for up to 7 us. A 50 kOhm output resistor and a reset

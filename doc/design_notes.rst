@@ -363,3 +363,90 @@ Test pulse read against the wrong baseline
   from 15 us, inside the negative response to the injection's rising edge at
   13.6 us, which inflated the injected peak. The baseline is now the last
   microsecond before the charge arrives, and the error is 0.21 %.
+
+Cluster blocks
+--------------
+
+The pixel's trim and the periphery were designed on one pixel. Figures are
+from ``signoff sim`` runs of the named testbench, schematic with the
+extracted core where a channel is in the deck.
+
+Trim DAC with its switches in the ratio
+  The first R-2R ladder had switches in the 2R legs only. A transmission
+  gate at the lines' levels is 1 to 10 kOhm over the corners, so the legs
+  were no longer twice the series arms, and trim_dac gave a DNL of 0.42 LSB
+  at ss_cold. Every series arm now ends in an always-on gate of twice the
+  width, and the termination in an always-on gate like a leg's, so every
+  node still sees equal halves. The DNL is under 0.11 LSB at the three
+  corners.
+
+Trim buffer offset from its lvt mirror
+  With a plain NMOS mirror under the lvt input pair, the buffer's offset
+  scattered by 4.4 mV rms over 20 samples at tt. Each mirror device now has
+  200 kOhm in its source, which drops 0.15 to 0.2 V and cuts the mirror's
+  share, and the offset scatters by 2.6 mV rms.
+
+Trim buffer ringing into the comparator
+  The discriminator's vth input looks like 0.4 to 5 pF as its pair moves
+  through the threshold, so the buffer's second pole sat on vth and the
+  margin fell with the load. A damper of about 1.9 kOhm in series with
+  20 pF of lvt MOS capacitance makes vth resistive near the crossover, and
+  the trim loop keeps 58 to 62 degrees at every corner and code.
+
+Threshold DAC ratios from the width bins
+  The first threshold DAC made each bit one device of 2^k unit widths. The
+  kit's models choose their parameters by device width, so the ratios came
+  out up to 40 % off (span 107 mV, bit 1 15 % short). Every mirror is now
+  repeated identical fingers in one width bin, and the three low bits come
+  from a diode of their own with single 8 um fingers. Wide multi-finger
+  bits still drifted at ff_hot (DNL 0.48 LSB), which repeating one 8-finger
+  device took to 0.25.
+
+Threshold DAC's MSB switch
+  A 1 um switch carrying the MSB's 6.4 uA dropped 83 mV, which lowered its
+  sink's drain and gave a DNL of -0.57 LSB at code 127. The switch width
+  now grows with the bit, so each drops about 5 mV.
+
+Reference copies with unequal drains
+  The first iref copies read 0.82 % off, because the NMOS copy's drain sat
+  at 0.45 V against the input diode's 0.66 V. PMOS copies of lower Vsg
+  (w = 4 um, l = 4 um) and longer, degenerated NMOS devices brought the
+  error to 0.26 % at tt.
+
+Ideal ties inside the threshold DAC
+  A first draft tied nodes inside threshold_dac with 0 V sources. No ideal
+  source may stand inside a block, so they were replaced by the wiring they
+  stood for.
+
+Periphery current read as zero
+  threshold_dac first printed periphery_ua = 0, because the sense source's
+  current was taken with the wrong sign and the largest of the codes was
+  then 0. The sign is fixed, and the figure is 90 uA at tt.
+
+Scratch decks without the start-up file
+  Decks run outside signoff without its start-up file read vbl_ref 2.3 mV
+  low. Every deck that gives a figure runs under signoff, or with the same
+  start-up file.
+
+Trim step over 1.5 mV at 1.98 V
+  The span is a fixed fraction of vdda. With 88 LSB at 1.8 V the lines were
+  99 mV apart at ff_hot, a trim step of 1.55 mV. The vthh amplifier's
+  feedback resistor is now 84/88 of the unit, so the lines are 85.4 mV apart
+  at tt and 94.7 mV at ff_hot, and the pixel's step is 1.33 and 1.48 mV.
+
+Spread counted with the lines' own offset
+  The pixel_threshold testbench first took the pixel's threshold above its
+  baseline as the spread to trim. Each sample has its own threshold DAC,
+  whose line offset (vbl_ref's replica and the vthl amplifier) is common to
+  a real cluster and taken out by thr, and it raised the figure to 11.6 mV
+  rms over 30 samples, past the 10.4 mV that the span covers at 4 sigma.
+  The testbench now subtracts the lines' own setting at the trim code, and
+  the same samples give 9.9 mV rms.
+
+Line load of a pixel
+  The threshold DAC's testbenches first modelled each pixel as 100 kOhm and
+  0.1 pF between the lines. The pixel's ladder reaches its 3 pF output
+  filter from both lines, up to 3.6 pF below 100 kHz. The fixture's pixel
+  load now carries 3 pF behind 50 kOhm, heavier than the cell's 250 kOhm
+  or more, and vthl and vthh keep 69 to 75 degrees of margin at the three
+  corners.

@@ -227,8 +227,8 @@ gives the same figure on the repaired schematic.
      - major
      - Standard-Vt PMOS pairs of 40 um2 in both OTAs, degenerated mirror
        loads, and a discriminator pair of 180 um2.
-     - threshold.threshold_e over 30 samples in the CI run: 671 e- rms, of
-       which the baseline 660 (7.8 mV) and the comparator 58 (0.69 mV). The
+     - threshold.threshold_e over 30 samples in the CI run: 669 e- rms, of
+       which the baseline 660 (7.8 mV) and the comparator 60 (0.70 mV). The
        250 e- stretch stays unmet, and its cause is the baseline.
    * - Untrimmed peaking 1.358 us at ss_cold.
      - blocker
@@ -457,10 +457,11 @@ cluster_power and ``make cluster-system``).
      - Each pixel has an active buffer between its trim DAC and its
        comparator, at most 500 Ohm up to 2 MHz, sinking and sourcing 1 uA,
        its offset trimmed with the rest. The pixel trim may draw 6 uA.
-     - trim_dac.zout_ohm and trim_dac.supply_ua at every corner,
-       trim_dac.load_shift_mv printed, loops.trim_pm_deg. Planned: the
-       quiet pixel's vth and shaper_out and the shared lines in
-       cluster_flood.
+     - trim_dac.zout_ohm (269 to 360 Ohm) and trim_dac.supply_ua (3.4 to
+       5.0 uA) at every corner in the CI run, trim_dac.load_shift_mv
+       printed (0.24 to 0.36 mV), loops.trim_pm_deg (58.8 to 61.0 degrees).
+       Planned: the quiet pixel's vth and shaper_out and the shared lines
+       in cluster_flood.
    * - 27
      - Trim span taken from the supply. A span of 80 mV at 1.8 V is 72 mV at
        1.62 V and 88 mV at 1.98 V, so a trim found at tt keeps 10 % of each
@@ -472,7 +473,8 @@ cluster_power and ``make cluster-system``).
        each 1 % of supply change after a trim brings back 1 % of every
        offset. A bandgap reference is a later improvement.
      - pixel_threshold.step_mv at every corner shows the step moving with
-       vdda. Planned: cluster_trim at every corner with its recheck, and the
+       vdda (1.18, 1.33 and 1.48 mV at 1.62, 1.8 and 1.98 V in the CI run).
+       Planned: cluster_trim at every corner with its recheck, and the
        cluster's page of the datasheet.
    * - 28
      - Logic power. About 700 flops at 10 MHz take some 0.32 mW before the
@@ -482,7 +484,7 @@ cluster_power and ``make cluster-system``).
        counted apart on vddd, and the chain, update and counter clocks run
        only while needed.
      - The power testbench prints analog_uw and logic_uw apart, and its row
-       counts both. Planned: cluster_power and the cluster sequencer's
+       counts both (135.7 uW at tt, of which vddd under 0.001 uW idle). Planned: cluster_power and the cluster sequencer's
        clock gating.
    * - 29
      - The locked corners had no second supply, and an included file cannot
@@ -501,6 +503,7 @@ cluster_power and ``make cluster-system``).
        threshold with the shared DAC, at least 4 sigma each side, with a
        step of at most 1.5 mV. The periphery's replica is four pixels' vref
        branches in parallel.
-     - pixel_threshold.spread_mv over 30 samples at tt against the span,
-       and pixel_threshold.step_mv at every corner. Planned: the count of
+     - pixel_threshold.spread_mv over 30 samples at tt against the span
+       (9.9 mV rms in the CI run, so the pixel's 84.0 mV span covers 4.2
+       sigma each side), and pixel_threshold.step_mv at every corner. Planned: the count of
        pixels outside the span in cluster_trim.

@@ -33,6 +33,14 @@ its operating point from below and never strands charge at the input
 (Design notes, "Charge stranded at the input after a dead start"). The test-mode sequencer (rtl/sequencer.sv) runs
 in ngspice through d_cosim and Icarus, behind kit standard cells at every pin.
 
+The channel has two supply domains. The analog one (vdda, vssa) feeds the
+amplifier, the shaper, the bias and the comparator's analog stages, and the
+logic one (vddd, vssd) feeds the comparator's output inverters, the hit
+buffer, the injection driver and the sequencer's cells. A signal crosses
+between them only into a gate. The input device's source sits on vdda, so a
+10 mV step on vdda looks like 8,477 electrons at tt while the same step on
+vddd looks like 6.4 (supply testbench, ``signoff sim`` at tt).
+
 The three shaping time constants are trimmed together by ptrim[1:0], which
 adds capacitance on vcr (switched to vss) and unit capacitors in C1 and C2
 (switched at the virtual grounds, and shorted to the integrator's output
@@ -58,8 +66,9 @@ blocks stay schematic.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run`
-on both configurations) in a clean clone on 2026-12-22 with signoff 1.6c and
-ngspice 45, on the extracted csa_core with the other blocks as schematics.
+on both configurations) in a clean clone of commit 50c94ef on 2026-12-22 with
+signoff 1.6c and ngspice 45, on the extracted csa_core with the other blocks
+as schematics.
 signoff labels these rows "met on the schematic" because four blocks have no
 layout. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, res and
 cap high) and ff_hot (ff, 1.98 V, 70 C, res and cap low), each at its own trim
@@ -73,7 +82,7 @@ beside the corner figure.
 | Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.068, 1.069 | 1.177, 1.178 | 1.006, 1.007 | met |
 | Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.22 at worst of 20 samples) | 0.005 | 0 | met |
 | Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.23 | 0.05 | 0.98 | met |
-| Power at 1.8 V, 27 C | power.total_uw | at most 200 uW | 135.7 | | | met |
+| Power at 1.8 V, 27 C, vdda and vddd | power.total_uw | at most 200 uW | 135.7 (vddd under 0.001) | | | met |
 | Whole channel, counts | system.count_error | 0 | 0 | 0 | 0 | met |
 | CSA phase margin | loops.csa_pm_deg | at least 50 deg | 88.2 | 87.8 | 88.7 | met |
 | INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 85.8 | 88.4 | 83.7 | met |
@@ -81,7 +90,7 @@ beside the corner figure.
 | Bias start-up | startup.bias_settle_us | at most 20 us | 9.7 | 11.1 | 9.0 | met |
 | Baseline start-up | startup.baseline_settle_us | at most 200 us | 97 | 131 | 77 | met |
 | Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.38 | 1.52 | 1.23 | met |
-| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 671 (30 samples) | | | unmet, printed |
+| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 669 (30 samples) | | | unmet, printed |
 | Sequencer testbench | seq_bench.failures | 0 | 0 of 17 cases | | | met |
 | Sequencer reset in Icarus | seq_reset.unknown_outputs | 0 | 0 | | | met |
 | Sequencer flow, sky130_fd_sc_hd at 10 MHz | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0, at least 0 | 0, 36.267 ns, 0.212 ns (worst of slow and fast, 5 % derate) | | | met |
@@ -93,12 +102,12 @@ fails the peaking row at ss_cold, and a sequencer that counts every hit fails
 seq_bench. The core's own configuration (signoff/csa_core.toml) passes zero
 DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
-and its planted layout fault, which LVS catches. That CI run (commit 44a4a1d)
-took 699 s of wall time on 8 cores, while one core was busy with `make
-seq-full`. A second clean-clone run on a0236bc, which changed only the
-documents and their figures, gave the same figures in 965 s under the same
-load. The only
-row of signoff/pending is the later 4 x 4 cluster.
+and its planted layout fault, which LVS catches. The cluster's rows and its
+planted trim fault are in the Cluster section below. That CI run ran 145
+Python tests and took 901 s of wall time on 8 cores with an empty HOME and
+nothing else running. signoff/pending holds only the parts of the cluster
+that are not built yet: the 16-pixel array, its sequencer, the whole
+cluster's run, the equalisation and the cluster's datasheet.
 
 The startup testbench also prints vcsa - anode at the end of its 300 us run,
 which is positive once the reset conducts forward and the amplifier has left
@@ -144,8 +153,8 @@ Which device in the bias carries the rise was not traced.
 The threshold testbench refers a threshold 0.1 V above vbl to the input with
 the gain of the chosen code, takes the baseline against vbl from an operating
 point, and finds the comparator's rising trip with a slow ramp of vth. Over 30
-fixed-seed samples at tt the threshold scatters by 671 e- rms: the baseline by
-660 e- (7.8 mV) and the comparator by 58 e- (0.69 mV). The 250 e- stretch stays
+fixed-seed samples at tt the threshold scatters by 669 e- rms: the baseline by
+660 e- (7.8 mV) and the comparator by 60 e- (0.70 mV). The 250 e- stretch stays
 unmet because of the shaper baseline, which the later cluster's trim DAC is
 planned to take out. The hysteresis is 2.0 to 3.0 mV. The figure was 536 e-
 before the reset hold was added. Over 100 samples at tt (`signoff sim
@@ -200,9 +209,14 @@ of ENC at 0.4 pA. Both are plotted in the datasheet.
 ### Crossings
 
 `make crossings` runs each block's shortest testbench (loops, pulse,
-testpulse, threshold, startup) once at the four crossings, on the extracted
-core. It was last run on 2026-12-22 on this circuit and every row is met
-there, with vcsa - anode at 0.18 to 0.25 V at the end of each start-up:
+testpulse, threshold, startup) once at the four crossings and the two
+split-supply crossings, on the extracted core. The four were last run on
+2026-12-22 on the circuit before the supply split and every row is met
+there, with vcsa - anode at 0.18 to 0.25 V at the end of each start-up. The
+two split-supply crossings were run on the split circuit with `signoff sim
+benches/crossings.toml BENCH --corner ff_hot_split,ss_cold_split` (pulse,
+testpulse and threshold on commit 6596856, loops and startup on the circuit
+of 50c94ef), and every row is met there too:
 
 | Crossing | Code | Peaking (us) | Test gain error (%) | Lowest vcsa (V) | INT1, INT2 PM (deg) | Baseline start-up (us) | Hysteresis (mV) |
 |---|---|---|---|---|---|---|---|
@@ -210,6 +224,12 @@ there, with vcsa - anode at 0.18 to 0.25 V at the end of each start-up:
 | ff, 1.62 V, 70 C | 0 | 1.040 | 1.29 | 0.67 | 85.0, 87.1 | 86.7 | 2.75 |
 | ff, 1.98 V, 70 C, res and cap high | 0 | 1.278 | 0.78 | 1.08 | 89.8, 88.4 | 94.0 | 2.68 |
 | ss, 1.62 V, 0 C, res and cap low | 3 | 0.923 | 0.08 | 0.50 | 82.3, 86.7 | 102.3 | 2.49 |
+| ff, 70 C, vdda 1.62 V, vddd 1.98 V | 0 | 1.039 | 1.29 | 0.67 | 85.0, 87.2 | 86.7 | 2.75 |
+| ss, 0 C, vdda 1.98 V, vddd 1.62 V | 1 | 1.017 | 0.04 | 0.91 | 86.8, 88.1 | 107.7 | 2.38 |
+
+At the split crossings the cluster's amplifiers keep 59.7 to 60.6 degrees
+(trim buffer) and 69.6 to 76.4 degrees (vthl and vthh), and the threshold
+lines settle in 97.7 and 103.7 us from a dead start.
 
 The slow-passive crossing first peaked at 1.3016 us, which shortened the
 shaper's resistors by 3 %, the test pulse first read 5 to 8 % high until
@@ -271,8 +291,9 @@ lasts 60 ns, and prints it.
 ### Open points
 
 - The threshold dispersion stretch figure (250 e- rms before trim) is not
-  met. The shaper's baseline sets it, and the later cluster's trim DAC is
-  meant to take it out.
+  met. The shaper's baseline sets it. The cluster's pixel trim, now built on
+  one pixel, has the range to take it out (Cluster), and the trimmed figure
+  over 16 pixels belongs to the array's testbenches.
 - Only csa_core is drawn. The shaper, discriminator and bias are simulated as
   schematics with estimated wire loads.
 - The third round of the design review (Design review of the channel plan,
@@ -289,6 +310,124 @@ lasts 60 ns, and prints it.
 
 The datasheet for an engineer who integrates the channel is
 doc/datasheet.rst.
+
+## Cluster
+
+The specification's later stage puts sixteen channels at 250 um pitch in a
+4 x 4 cluster of 1 x 1 mm with a shared threshold-trim DAC. Each pixel
+(cells/pixel.spice) keeps the whole channel with its own bias, and adds a
+6-bit trim of its own threshold and an injection gate. The periphery on one
+side holds what the pixels share: the threshold DAC, the reference mirror
+and, in the next stage, the cluster's sequencer. This stage builds and tests
+the new blocks on one pixel. The 16-pixel array and its sequencer are still
+open in signoff/pending.
+
+```
+  vbl_ref --+                                     pixel (x16): the channel, plus
+  thr[7:0] -+-[ threshold_dac ]-- vthl, vthh ----> [ pixel_trim: 6-bit DAC between vthl and vthh ]--> vth_i
+  iref -------[ iref_mirror ]---- iref_1..16 ----> iref of each channel
+  clk, chain -[ cluster_sequencer ]-- trim_i[5:0], inj_en_i, ptrim, thr --> pixels and DAC   (next stage)
+                                  <-- hit_1..16
+```
+
+threshold_dac makes two buffered lines, vthl = vbl_ref + thr - span/2 and
+vthh = vthl + span. A divider puts vdda/5 across nine resistor units to make
+the reference current, and binary-weighted sinks of that current run through
+one unit in the vthl amplifier's feedback, whose other input sits at
+vbl_ref. The vthh amplifier adds 88 units of current through 84/88 of a unit
+on top of vthl. The step and the span are therefore resistor ratios times a
+fixed fraction of vdda: 1.01 mV and 85.4 mV at tt (1.8 V), 0.89 and
+75.6 mV at ss_cold (1.62 V), and 1.13 and 94.7 mV at ff_hot (1.98 V). vbl_ref
+is four of the pixel's vref branches in parallel, fed from the reference
+mirror, so it sits where the pixels' baselines sit on average. iref_mirror
+copies the cluster's one iref into sixteen cascoded PMOS sources of 1 uA and
+two more for the periphery.
+
+pixel_trim is an R-2R ladder between vthl and vthh, with transmission gates in
+every leg and matching always-on gates in the series arms and the
+termination, so vth_i = vthl + (code/64)(vthh - vthl) whatever the gates'
+resistance. A 3 pF filter follows, then a unit-gain buffer: a PMOS pair into
+a degenerated NMOS mirror driving an NMOS shunt on vth, with a PMOS source
+and a damper of 1.9 kOhm and 20 pF. The buffer is what keeps the pixel's own
+threshold still against the comparator's kick, and its offset is trimmed out
+with the rest. Every logic input of these blocks (thr, the trim bits) enters
+the analog domain only into a gate. thr's reset value is its top code and
+every trim's is mid-code (32), so no pixel fires before it is configured;
+those values belong to the cluster's sequencer, and the testbenches of this
+stage drive the bits through 1 kOhm from the tester.
+
+The results come from the same CI run as the channel's (commit 50c94ef), on
+the schematic with the channel's core extracted where a channel is in the
+deck. The pixel_threshold testbench pulls shaper_out slowly through the
+comparator's trip with a current from the tester, at trim codes 32, 0 and 63,
+so the threshold includes the comparator's own offset. Its spread is taken
+against the lines' own setting, because the lines' offset is common to a
+cluster and thr takes it out.
+
+| Figure | Testbench figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Trim DNL, 64 codes | trim_dac.dnl_lsb | at most 0.5 LSB | 0.096 | 0.088 | 0.110 |
+| Trim steps the wrong way | trim_dac.nonmonotonic | 0 | 0 | 0 | 0 |
+| Trim buffer output impedance to 2 MHz, worst code | trim_dac.zout_ohm | at most 500 Ohm | 312 | 360 | 269 |
+| Trim current, ladder and buffer | trim_dac.supply_ua | at most 6 uA | 4.00 | 3.44 | 5.01 |
+| Trim output move for 1 uA in and out | trim_dac.load_shift_mv | printed | 0.30 | 0.36 | 0.24 |
+| Trim buffer phase margin | loops.trim_pm_deg | at least 50 deg | 60.3 | 61.0 | 58.8 |
+| Threshold DAC step | threshold_dac.step_mv | printed | 1.012 | 0.892 | 1.131 |
+| Threshold DAC DNL, 256 codes | threshold_dac.dnl_lsb | printed (stretch 0.5 LSB) | 0.17 | 0.08 | 0.25 |
+| Threshold DAC INL | threshold_dac.inl_mv | printed (stretch 1 mV) | 0.17 | 0.09 | 0.28 |
+| Line span, vthh - vthl | threshold_dac.span_mv | printed | 85.4 | 75.6 | 94.7 |
+| Threshold at thr 0 against vbl_ref - span/2 | threshold_dac.zero_mv | printed | -0.87 | -1.72 | -0.13 |
+| vthl, vthh impedance at 2 MHz | threshold_dac.vthl_zout_ohm, vthh_zout_ohm | printed | 1384, 1127 | 1412, 1168 | 1381, 1153 |
+| Periphery current, sixteen copies included | threshold_dac.periphery_ua | at most 130 uA | 89.8 | 84.5 | 96.0 |
+| Reference copies, worst error | threshold_dac.copy_error_pct | printed | 0.26 | 0.70 | 0.13 |
+| Reference amplifier, vthl and vthh phase margins | loops.dacr_pm_deg, vthl_pm_deg, vthh_pm_deg | at least 50 deg | 88.9, 72.3, 72.3 | 88.9, 75.1, 75.2 | 89.1, 69.0, 68.5 |
+| vthl and vthh settled after a dead start | startup.threshold_settle_us | at most 200 us | 100.3 | 118.6 | 83.2 |
+| Pixel's trim step, codes 0 to 63 | pixel_threshold.step_mv | at most 1.5 mV | 1.333 | 1.179 | 1.481 |
+| Pixel's trim span | pixel_threshold.span_mv | printed | 84.0 | 74.3 | 93.3 |
+| Spread to trim, 30 samples at tt | pixel_threshold.spread_mv, spread_e | at most 10.4 mV rms (stretch 890 e-) | 9.92 mV, 835 e- | | |
+
+Every row is met. The spread's limit is a quarter of the pixel's half-span
+at tt, so the span covers 4.2 sigma each side. Over the 30 samples the
+pixel's baseline sits -17.8 to +21.5 mV from vbl_ref (9.2 mV rms), the
+trim's output at code 32 scatters by 6.0 mV rms against vbl_ref (the
+buffer's and the lines' offsets together), the comparator by 0.57 mV, and
+the worst sample needs 26.2 mV of the 42 mV on its side. The channel's own threshold testbench and its stretch
+row are unchanged: the untrimmed 669 e- against the pixel's own vbl.
+
+The planted fault (tests/faults/pixel_trim_bit_swapped.patch) crosses the
+gates of bit 4's transmission-gate pair, so the trim follows code XOR 16. It
+fails trim_dac.nonmonotonic (two wrong-way steps of about 43 mV) at every
+corner, and signoff's faults check catches it in the CI run.
+
+Because the step and the span follow vdda, each 1 % of supply change after
+a trim brings back 1 % of every pixel's offset (by design, not yet measured:
+the array's trim testbench will recheck it). At the two split-supply
+crossings the new amplifiers keep their margins (Crossings, above).
+
+### Open points of the cluster
+
+- The 16-pixel array (trim, flood, function and power testbenches), the
+  cluster's sequencer, the whole cluster's run, the equalisation on the
+  model and the cluster's datasheet are not built yet, and stand in
+  signoff/pending.
+- vthl and vthh are 1.1 to 1.4 kOhm at 2 MHz. The pixels' buffers take the
+  comparators' kick, so the lines carry the ladders' DC current and small
+  residues. The flood testbench of the next stage is what judges them.
+- Found in the blocks' design runs (scratch decks, not committed): the trim
+  buffer holds vth within 0.21 to 0.23 mV while a full-scale pulse rises,
+  and vth spikes by 0.9 to 1.0 mV for 1 to 4 ns at the comparator's own
+  decision. The buffer's noise at vth is 79 to 90 uV rms to 2 MHz, and
+  its offset moves by 0.3 to 0.5 mV from 0 to 70 C.
+- Over 10 mismatch samples at tt the threshold DAC's zero moved by -7.6 to
+  +13.0 mV, its DNL reached 0.75 LSB and the reference copies 2.0 to 4.9 %
+  (threshold_dac testbench, 10 samples, before the span was shortened).
+  The zero is common to a cluster and thr takes it out. The copies' error
+  moves each pixel's input-branch current by as much.
+- The pixel's ladder loads each line with up to 3.6 pF below 100 kHz through
+  its 3 pF filter. The fixture's pixel load carries 3 pF behind 50 kOhm for
+  the DAC's margins, and the array's testbenches will carry the real ladders.
+- None of the new blocks is drawn. Their estimated area is about 6,500 to
+  7,000 um2 for pixel_trim.
 
 ## Using it
 
@@ -323,7 +462,8 @@ checks that the other tools are present.
 
 | Port | Direction | Description |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
+| vdda, vssa | supply | analog supply (CSA, shaper, bias, comparator's analog stages), 1.62 to 1.98 V, 0 to 70 C |
+| vddd, vssd | supply | logic supply (comparator's output inverters, hit buffer, injection driver, sequencer), 1.62 to 1.98 V |
 | anode | in | detector anode, CSA input |
 | iref | in | 1 uA reference current into the pin, sets the CSA's 46 uA |
 | vth | in | discriminator threshold, absolute volts, set against vbl |
