@@ -478,4 +478,6 @@ Open points
 - The line width and the S-curve come from the model with noise added from
   .noise, because ngspice devices are silent in transient. They are
   estimates.
-- The 4 x 4 pixel cluster with its shared threshold-trim DAC is a later stage.
+- The 4 x 4 pixel cluster with its shared threshold-trim DAC is a later
+  stage. Its blocks are built and tested on one pixel (README, Cluster), and
+  the cluster will get its own part of this datasheet.

@@ -426,6 +426,10 @@ crossings the new amplifiers keep their margins (Crossings, above).
 - The pixel's ladder loads each line with up to 3.6 pF below 100 kHz through
   its 3 pF filter. The fixture's pixel load carries 3 pF behind 50 kOhm for
   the DAC's margins, and the array's testbenches will carry the real ladders.
+- The pixel's injection gate (a kit and2 of the shared injection line and
+  the pixel's enable, ahead of its injection driver) is in cells/pixel.spice
+  but no testbench of this stage fires it. The array's function testbench
+  is planned to inject into enabled and disabled pixels.
 - None of the new blocks is drawn. Their estimated area is about 6,500 to
   7,000 um2 for pixel_trim.
 
