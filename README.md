@@ -104,8 +104,8 @@ DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
 and its planted layout fault, which LVS catches. The cluster's rows and its
 planted trim fault are in the Cluster section below. That CI run ran 145
-Python tests and took 901 s of wall time on 8 cores with an empty HOME and
-nothing else running. signoff/pending holds only the parts of the cluster
+Python tests and took 901 s of wall time on 8 cores with an empty HOME,
+with only document edits running beside it. signoff/pending holds only the parts of the cluster
 that are not built yet: the 16-pixel array, its sequencer, the whole
 cluster's run, the equalisation and the cluster's datasheet.
 
