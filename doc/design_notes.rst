@@ -450,3 +450,10 @@ Line load of a pixel
   load now carries 3 pF behind 50 kOhm, heavier than the cell's 250 kOhm
   or more, and vthl and vthh keep 69 to 75 degrees of margin at the three
   corners.
+
+Operating-point values lost in the trip testbench
+  The first pixel_threshold runs failed with the buffer's output and
+  vbl_ref missing after each ``op``. The trim search ahead of the
+  testbench's own block leaves a ``save`` list with shaper_out alone, and
+  vectors made with ``let`` stay in the plot that made them. The testbench
+  now saves the nodes it reads and keeps every value in a ``set`` variable.
