@@ -102,11 +102,8 @@ echo "code vthl vthh vbl_ref" > threshold_dac.dat
 set code = 0
 set supply_max = 0
 repeat 256
-  set rest = $code
   foreach bit 0 1 2 3 4 5 6 7
-    let level = $high*($rest - 2*floor($rest/2))
-    let half = floor($rest/2)
-    set rest = "$&half"
+    let level = $high*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
     alter vb{$bit} dc = $&level
   end
   op

@@ -82,11 +82,8 @@ set supply_max = 0
 set supply_code = 0
 set line_g_max = 0
 repeat 64
-  set rest = $code
   foreach bit 0 1 2 3 4 5
-    let level = $logic_v*($rest - 2*floor($rest/2))
-    let half = floor($rest/2)
-    set rest = "$&half"
+    let level = $logic_v*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
     alter vb{$bit} dc = $&level
   end
   op
@@ -109,11 +106,8 @@ end
 set zout_max = 0
 set zout_code = 0
 foreach code 0 31 32 63
-  set rest = $code
   foreach bit 0 1 2 3 4 5
-    let level = $logic_v*($rest - 2*floor($rest/2))
-    let half = floor($rest/2)
-    set rest = "$&half"
+    let level = $logic_v*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
     alter vb{$bit} dc = $&level
   end
   alter iload acmag = 1
@@ -131,11 +125,8 @@ end
 * at both ends of the range
 set shift_max = 0
 foreach code 0 63
-  set rest = $code
   foreach bit 0 1 2 3 4 5
-    let level = $logic_v*($rest - 2*floor($rest/2))
-    let half = floor($rest/2)
-    set rest = "$&half"
+    let level = $logic_v*(floor($code/2^$bit) - 2*floor($code/2^($bit+1)))
     alter vb{$bit} dc = $&level
   end
   alter iload dc = 0

@@ -213,7 +213,7 @@ def startup_case():
     time = np.arange(0, 300e-6, 0.5e-6)
 
     def approach(value, settled, band):
-        # linear from 0 to the band's edge at the settling time, then inside it
+        # a ramp held two bands short of the value until the settling time, then inside the band
         before = time < settled - 1e-9
         return np.where(before, value * time / settled - band * 2, value - band / 2)
 
