@@ -106,6 +106,7 @@ pending:
 # generated files, committed with their generators
 generated:
 	$(PYTHON) benches/gen_system.py
+	$(PYTHON) benches/gen_cluster_pins.py
 	$(PYTHON) tests/cases/make_cases.py
 
 clean:
