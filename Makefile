@@ -59,10 +59,12 @@ system: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 	$(PYTHON) -m icefield.plots system build/signoff/channel.sim.system/spec/system/tt build/plots/system_tt.png
 
-# outside CI: each block's shortest testbench at the four crossings
+# outside CI: each block's shortest testbench at the crossings, and the cluster's
+# flood at the two split-supply ones
 CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low,ff_hot_split,ss_cold_split
 crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
+	$(SIGNOFF) sim benches/crossings.toml cluster_flood --corner ff_hot_split,ss_cold_split --samples 0 --out build/signoff/crossings.cluster
 
 # the sequencer through the stock OpenROAD flow, in build/seq_flow
 seq-flow:
@@ -85,11 +87,16 @@ datasheet-runs: layout
 figures:
 	$(PYTHON) -m icefield.figures $(DATASHEET) doc/figures
 
+# A 16-pixel testbench holds about 4 GB in ngspice, so signoff runs no more
+# testbenches at once than the memory holds, 4.5 GB each, and no more than
+# the cores.
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // 4.5))))")
+
 # exactly what CI runs: the tests, signoff whole on each configuration, then the open items
 test: rtl model layout
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
 	$(MAKE) -s pending; \
 	exit $$status
 
@@ -97,7 +104,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl model layout
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 pending:
 	@echo "signoff/pending:"

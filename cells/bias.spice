@@ -55,9 +55,12 @@ xcbc1 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps
 xcbc2 vss vbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * vref, replica of the CSA input at its current density
-xnrf  nrf vbn_csa nnrf vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9       $ 4 uA, four diode fingers
-xrnrf nnrf vss vss sky130_fd_pr__res_high_po w=0.35 l=32                                             $ a quarter of the diode's degeneration
-xprf  nrf nrf vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2             $ 1/10 of the input device
+* The replica's mismatch sets how far each pixel's baseline drifts from the
+* cluster's vbl_ref with temperature, so it runs at twice the first cut's
+* width and current (0.45 to 0.25 mV rms from 27 to 70 C over 20 samples).
+xnrf  nrf vbn_csa nnrf vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45    $ 8 uA, eight diode fingers
+xrnrf nnrf vss vss sky130_fd_pr__res_high_po w=0.35 l=16                                             $ an eighth of the diode's degeneration
+xprf  nrf nrf vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4      $ 1/5 of the input device
 * The filter returns to vdd, as the replica diode does, so at power-up vref
 * starts near its level instead of at 0 V and the baseline settles sooner.
 xrfr  nrf vref vss sky130_fd_pr__res_high_po w=0.35 l=2577                                         $ 2.4 MOhm, vref is the shaper's reference input

@@ -45,8 +45,12 @@ xmirror iref ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 ir8 ir9 ir10 ir11 ir12 ir13 ir14 ir
 xdac thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 irep ibias vthl vthh vbl_ref vdda vssa threshold_dac
 
 * on-chip decoupling in the periphery: 30 x 3.3 pF of MOS gate between vdda
-* and vssa (about 100 pF) and 15 between vddd and vssd (50 pF), 60 x 400 um
+* and vssa (about 100 pF) and 30 between vddd and vssd (100 pF), 60 x 530 um
 * of the periphery's 1000 um length
+* The logic's 100 pF holds down the vddd pins' ring when 15 pixels fire
+* together. With 50 pF the trim lines followed vssd through their wire
+* capacitance, and the trim gates moved vthl 0.26 mV against vssa (ff, 70 C,
+* vdda 1.62 V, vddd 1.98 V).
 xda0  vssa vdda vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 3.3 pF
 xda1  vssa vdda vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xda2  vssa vdda vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -92,6 +96,21 @@ xdd11 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.
 xdd12 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xdd13 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xdd14 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd15 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd16 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd17 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd18 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd19 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd20 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd21 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd22 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd23 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd24 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd25 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd26 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd27 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd28 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xdd29 vssd vddd vssd vssd sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * periphery wires: thr from the sequencer next to the DAC (200 um),
 * ptrim's trunk, and vbl_ref, which stays inside the DAC

@@ -2,24 +2,24 @@
 
 .subckt threshold_dac thr0 thr1 thr2 thr3 thr4 thr5 thr6 thr7 irep ibias vthl vthh vbl_ref vdda vssa
 
-* baseline replica, four pixels' vref branches at 16 uA
+* baseline replica, four pixels' vref branches at 32 uA
 xrd   irep irep nrd1 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ the pixel's iref diode
 xrrd1 nrd1 nrd2 vssa sky130_fd_pr__res_high_po w=0.35 l=32                                             $ 4 x 32.8 k, as in the pixel
 xrrd2 nrd2 nrd3 vssa sky130_fd_pr__res_high_po w=0.35 l=32
 xrrd3 nrd3 nrd4 vssa sky130_fd_pr__res_high_po w=0.35 l=32
 xrrd4 nrd4 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=32
-xrn1  nrep irep nrn1 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9          $ the pixel's 4 uA sink, four times
-xrrn1 nrn1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=32
-xrn2  nrep irep nrn2 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9
-xrrn2 nrn2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=32
-xrn3  nrep irep nrn3 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9
-xrrn3 nrn3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=32
-xrn4  nrep irep nrn4 vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=8.58 ps=12.9
-xrrn4 nrn4 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=32
-xrp1  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2          $ the pixel's diode, four times
-xrp2  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xrp3  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2
-xrp4  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.2 ps=10.2
+xrn1  nrep irep nrn1 vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45          $ the pixel's 8 uA sink, four times
+xrrn1 nrn1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=16
+xrn2  nrep irep nrn2 vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45
+xrrn2 nrn2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=16
+xrn3  nrep irep nrn3 vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45
+xrrn3 nrn3 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=16
+xrn4  nrep irep nrn4 vssa sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=17.16 ps=21.45
+xrrn4 nrn4 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=16
+xrp1  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4          $ the pixel's diode, four times
+xrp2  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4
+xrp3  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4
+xrp4  nrep nrep vdda vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.25 nf=2 ad=1.39 as=2.78 pd=10.2 ps=20.4
 xrf1  nrep nrf vssa sky130_fd_pr__res_high_po w=0.35 l=1288                                            $ 2 x 1.2 MOhm, the pixel's 2.4 MOhm
 xrf2  nrf vbl_ref vssa sky130_fd_pr__res_high_po w=0.35 l=1288
 xcf1  vdda vbl_ref vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6             $ 4 x 3.3 pF, as in the pixel

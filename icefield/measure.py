@@ -175,6 +175,16 @@ def count_error(counted_above, expected_above, counted_below, expected_below):
     return abs(counted_above - expected_above) + abs(counted_below - expected_below)
 
 
+def count_misses(counted, expected):
+    """Sum over channels of the difference between counted and expected hits."""
+    if len(counted) != len(expected) or not counted:
+        raise MeasurementError(f"{len(counted)} counts against {len(expected)} expected")
+    for value in list(counted) + list(expected):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise MeasurementError(f"counts must be non-negative integers, got {value!r}")
+    return sum(abs(int(got) - int(want)) for got, want in zip(counted, expected))
+
+
 def enc_electrons(output_rms, gain_per_electron):
     if not (math.isfinite(output_rms) and math.isfinite(gain_per_electron)):
         raise MeasurementError("non-finite noise or gain")

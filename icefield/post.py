@@ -16,6 +16,9 @@ RECOVERY_BAND = 0.01
 SYSTEM_PULSES = 4
 SYSTEM_COUNT_BITS = 10
 THRESHOLD_LINES = ["v(vthl)", "v(vthh)"]
+CLUSTER_PIXELS = 16
+CLUSTER_INJECTIONS = 2
+CLUSTER_ENABLED = (6, 15)
 THRESHOLD_BAND = 0.5e-3
 
 
@@ -196,6 +199,24 @@ def threshold_dac_figures(folder):
     return dac.threshold_figures(table["code"], table["vthl"], table["vthh"], table["vbl_ref"])
 
 
+def cluster_function_figures(folder):
+    hits = [f"v(hit{pixel})" for pixel in range(CLUSTER_PIXELS)]
+    outputs = [f"v(shaper_out{pixel})" for pixel in CLUSTER_ENABLED]
+    trace = measure.read_wrdata(os.path.join(folder, "cluster_function.dat"), ["time", "v(inject)"] + hits + outputs)
+    time = trace["time"]
+    level = 0.5 * float(trace["v(inject)"].max())
+    injections = len(measure.rising_edges(time, -trace["v(inject)"], -level))
+    if injections != CLUSTER_INJECTIONS:
+        raise measure.MeasurementError(f"the injection line fell {injections} times, not {CLUSTER_INJECTIONS}")
+
+    counted = [len(measure.rising_edges(time, trace[name], level)) for name in hits]
+    expected = [CLUSTER_INJECTIONS if pixel in CLUSTER_ENABLED else 0 for pixel in range(CLUSTER_PIXELS)]
+    figures = {f"hits_{pixel}": count for pixel, count in enumerate(counted)}
+    figures["count_error"] = measure.count_misses(counted, expected)
+    figures["pulse_mv"] = 1e3 * min(float(trace[name].max() - trace[name][0]) for name in outputs)
+    return figures
+
+
 FIGURES = {
     "noise": noise_figures,
     "pulse": pulse_figures,
@@ -206,6 +227,7 @@ FIGURES = {
     "system": system_figures,
     "trim_dac": trim_dac_figures,
     "threshold_dac": threshold_dac_figures,
+    "cluster_function": cluster_function_figures,
 }
 
 

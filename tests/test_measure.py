@@ -263,3 +263,14 @@ def test_injection_edge_needs_exactly_one_injection_mim():
         measure.injection_edge_capacitance(netlist)
     with pytest.raises(MeasurementError):
         measure.injection_edge_capacitance(netlist.replace(".ends", "X2 anode ninj sky130_fd_pr__cap_mim_m3_1\nCw1 anode ninj 5q\n.ends"))
+
+
+def test_count_misses_adds_every_channel():
+    assert measure.count_misses([2, 0, 1, 3], [2, 0, 2, 0]) == 4
+    assert measure.count_misses([0, 0], [0, 0]) == 0
+
+
+@pytest.mark.parametrize("counted, expected", [([1, 2], [1]), ([], []), ([1, -1], [1, 0]), ([1.0], [1]), ([True], [1])])
+def test_count_misses_rejects_garbage(counted, expected):
+    with pytest.raises(measure.MeasurementError):
+        measure.count_misses(counted, expected)

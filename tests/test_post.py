@@ -164,3 +164,42 @@ def test_startup_without_threshold_lines_fails(tmp_path):
         text = (CASES / "startup" / name).read_text()
         (tmp_path / name).write_text(text.replace("v(vthh)", "v(other)"))
     assert post.main(["startup", "--folder", str(tmp_path)]) == 1
+
+
+def test_cluster_function_counts_every_pixel():
+    figures = post.cluster_function_figures(CASES / "cluster_function")
+    assert figures["hits_6"] == 2
+    assert figures["hits_15"] == 1
+    assert figures["hits_3"] == 1
+    assert sum(figures[f"hits_{pixel}"] for pixel in range(16)) == 4
+    # pixel 15 misses one and pixel 3 fires once without an injection
+    assert figures["count_error"] == 2
+    assert figures["pulse_mv"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_cluster_function_smaller_pulse_in_either_pixel(tmp_path):
+    lines = (CASES / "cluster_function" / "cluster_function.dat").read_text().splitlines()
+    header = lines[1].split()
+    first, second = header.index("v(shaper_out6)"), header.index("v(shaper_out15)")
+    header[first], header[second] = header[second], header[first]
+    (tmp_path / "cluster_function.dat").write_text("\n".join([lines[0], " ".join(header)] + lines[2:]) + "\n")
+    assert post.cluster_function_figures(tmp_path)["pulse_mv"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_cluster_function_needs_both_injections(tmp_path):
+    lines = (CASES / "cluster_function" / "cluster_function.dat").read_text().splitlines()
+    # cut the trace before the second injection's fall
+    kept = [line for line in lines[2:] if float(line.split()[0]) < 18e-6]
+    (tmp_path / "cluster_function.dat").write_text("\n".join(lines[:2] + kept) + "\n")
+    with pytest.raises(MeasurementError):
+        post.cluster_function_figures(tmp_path)
+
+
+def test_cluster_function_fails_without_a_pixel(tmp_path):
+    lines = (CASES / "cluster_function" / "cluster_function.dat").read_text().splitlines()
+    header = lines[1].split()
+    drop = header.index("v(hit9)")
+    rows = [" ".join(word for index, word in enumerate(line.split()) if index != drop) for line in lines[1:]]
+    (tmp_path / "cluster_function.dat").write_text("\n".join([lines[0]] + rows) + "\n")
+    assert post.main(["cluster_function", "--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_function", "--folder", str(tmp_path / "nothing")]) == 1

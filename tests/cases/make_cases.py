@@ -222,6 +222,22 @@ def startup_case():
     write("startup/startup.dat", columns, data)
 
 
+def cluster_function_case():
+    """Two injections: pixel 6 fires twice, pixel 15 once, pixel 3 once without injection."""
+    time = np.arange(0, 26e-6, 100e-9)
+    supply = 1.8
+    inject = np.zeros_like(time)
+    for rise in (1e-6, 14e-6):
+        inject[(time >= rise) & (time < rise + 6.4e-6)] = supply
+    hits = np.zeros((16, time.size))
+    for pixel, starts in ((6, (8.3e-6, 21.3e-6)), (15, (8.3e-6,)), (3, (15e-6,))):
+        for start in starts:
+            hits[pixel][(time >= start) & (time < start + 1e-6)] = supply
+    shaper = [0.88 + semi_gaussian(time + ARRIVAL - 7.45e-6, 0.124), 0.88 + semi_gaussian(time + ARRIVAL - 7.45e-6, 0.120)]
+    columns = ["time", "v(inject)"] + [f"v(hit{pixel})" for pixel in range(16)] + ["v(shaper_out6)", "v(shaper_out15)"]
+    write("cluster_function/cluster_function.dat", columns, np.column_stack([time, inject, *hits, *shaper]))
+
+
 if __name__ == "__main__":
     seq_bench_case()
     pulse_case()
@@ -231,3 +247,4 @@ if __name__ == "__main__":
     recovery_case()
     dac_cases()
     startup_case()
+    cluster_function_case()
