@@ -93,10 +93,16 @@ figures:
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int(memory // 4.5))))")
 
 # exactly what CI runs: the tests, signoff whole on each configuration, then the open items
+# The channel's configuration holds the memory back to JOBS runs, which leaves
+# cores for the tests and the drawn core's configuration, so both run beside
+# it and print their logs when it ends.
 test: rtl model layout
-	@status=0; \
-	$(PYTHON) -m pytest -q tests || status=1; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS) || status=1; done; \
+	@mkdir -p build/test; status=0; \
+	$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & tests=$$!; \
+	$(SIGNOFF) run signoff/csa_core.toml -j 2 > build/test/csa_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/channel.toml -j $(JOBS) || status=1; \
+	wait $$tests || status=1; cat build/test/pytest.log; \
+	wait $$core || status=1; cat build/test/csa_core.log; \
 	$(MAKE) -s pending; \
 	exit $$status
 

@@ -102,7 +102,7 @@ foreach index 1 2
   set far = $far_nodes[$index]
 
   alter i{$loop}v acmag=1
-  ac dec 40 1 1g
+  ac dec 20 10k 200meg
   alter i{$loop}v acmag=0
   let link = real(v($far)[0] - v($near)[0])
   let vx = v($far)/link
@@ -110,7 +110,7 @@ foreach index 1 2
   set voltage_plot = "$curplot"
 
   alter i{$loop}i acmag=1
-  ac dec 40 1 1g
+  ac dec 20 10k 200meg
   alter i{$loop}i acmag=0
   let link = {$voltage_plot}.link
   let d = 2*({$voltage_plot}.ix*v($far) + {$voltage_plot}.vx*(v($near) - v($far))/link) + {$voltage_plot}.vx - (v($near) - v($far))/link

@@ -103,11 +103,16 @@ chit hit 0 20f
 * about 0.1 V, and the current is scaled from a measured step of 0.5 uA.
 iramp 0 shaper_out dc 0 pulse(0 0 4u 12u 1u 100u 200u)
 
-.include benches/trim_search.spice
-
 .control
 * Values are kept in variables, because every analysis opens a plot of its own.
-let gain_uv = $trim_best_amplitude_v/10000*1e6
+* gain at ptrim code 1, the code that tt's search chooses, from the
+* detector's 10,000 e- at 20 us; the trip's own figures are in millivolts
+* and need no shaping code
+save v(shaper_out)
+tran 20n 22.6u 0 20n
+meas tran gain_top max v(shaper_out) from=20u to=22.6u
+meas tran gain_base find v(shaper_out) at=19.9u
+let gain_uv = (gain_top - gain_base)/10000*1e6
 set gain_uv = "$&gain_uv"
 save v(shaper_out) v(hit) v(xpix.vth) v(vbl_ref) v(vthl) v(vthh) v(vddd)
 op

@@ -457,3 +457,86 @@ Operating-point values lost in the trip testbench
   testbench's own block leaves a ``save`` list with shaper_out alone, and
   vectors made with ``let`` stay in the plot that made them. The testbench
   now saves the nodes it reads and keeps every value in a ``set`` variable.
+
+Cluster array
+-------------
+
+The 16-pixel array (cells/cluster.spice) was proven with the cluster
+testbenches. Figures are from ``signoff sim`` runs of the named testbench,
+schematic with the extracted core, unless the README gives the CI run.
+
+Subcircuit parameters on an instance line
+  The first cluster deck failed with "unknown subckt" on the line trunks,
+  because their instances carried the ``params:`` keyword, which belongs on
+  the ``.subckt`` line only. The instances now give ``r=`` and ``c=`` bare.
+
+Sixteen-pixel operating points
+  An operating point of the array took 45 to 50 s, mostly gmin stepping,
+  and every ``tran`` computes its own. The cluster testbenches set
+  ``option klu``, which brings one to about 21 s, and hold their phases in
+  one transient with ``stop when``, ``alter`` and ``resume`` instead of
+  starting new analyses. KLU stays out of every testbench that runs
+  ``.noise``.
+
+Memory of a sixteen-pixel run
+  Each array run holds 3.6 to 4 GB in ngspice (880,000 expanded lines), and
+  six at once on the 23 GB machine had two of them killed. ``make test``
+  now gives signoff no more parallel runs than the memory holds at 4.5 GB
+  each (five here).
+
+Parameters inside a control block
+  The function testbench first read its ``.param`` values in its control
+  block and stopped with "no assignment found". They reach it through
+  ``.csparam``.
+
+Package inductors ringing under the trapezoidal rule
+  With 2 nH on each supply pin, every node of the flood testbench alternated
+  by about 0.05 mV from step to step. The flood testbench integrates with
+  ``method=gear``, about 15 % slower, and the quiet pixel's figure agrees
+  between the two methods.
+
+Ground bounce against the board
+  When the fifteen hits switch together, the logic pins ring at about
+  350 MHz and the whole analog domain moves 0.25 to 0.35 mV against the
+  board for about 1 ns. Every analog node moves with it, and no pixel sees
+  it, so the flood's figures are taken against the cluster's own vssa and
+  the bounce is printed apart (vssa_mv).
+
+Threshold lines moved by the trim bits
+  At ff, 70 C, vdda 1.62 V and vddd 1.98 V the flood moved vthl 0.26 mV
+  against vssa with 50 pF of logic decoupling. Short decks traced it: the
+  trim lines follow vssd through their 19 to 131 fF of wire, and at
+  mid-code 80 of the 96 ladder legs reach vthl through gates driven by
+  those lines. Doubling the logic decoupling to 100 pF brought it to
+  0.09 mV. pixel_trim now takes each bit through two minimum inverters on
+  vdda, so its gates never see the logic supply, and the same crossing
+  gives 0.026 mV.
+
+Comparators held high at a low trim threshold
+  With thr fixed at 20 the mean threshold of one mismatch sample sat only
+  4 mV above the baselines, and two pixels stayed high through the ramp
+  (the hysteresis is 2.7 mV). Their trips were not found and the run failed,
+  as it must. The trim testbench now moves thr so that the pixels' mean
+  threshold sits 20 mV above their baselines before it chooses the codes.
+
+CPU time of a run
+  ngspice's ``rusage`` prints wall time, not CPU, and its output cannot be
+  read into a variable. The trim testbench reads the ngspice process's user
+  and system time from /proc through ``icefield/run_cpu.py``.
+
+Trimmed spread lost at 70 C
+  The first cluster_trim runs met 50 e- rms after the trim (30.8 to
+  33.3 e- over three samples) but reached 56.5 and 61.8 e- at the 70 C
+  recheck. Operating points at 27, 70 and 0 C split the drift: each pixel's
+  baseline against vbl_ref moved 0.34 mV rms, the trim buffer and ladder
+  under 0.04 mV, the comparators under 0.06 mV. A one-channel deck over 20
+  samples then put 0.45 mV rms of the 27 to 70 C drift on vref and 0.10 mV
+  on the shaper's own offset. A 4x larger sink in the vref branch changed
+  nothing, and a 4x larger diode at the same current moved vref's level
+  away from the input device's. The vref branch now runs at 8 uA with a
+  diode twice as wide (the input device's current density kept), and the
+  periphery's four replica branches follow. The drift is 0.25 mV rms, the
+  recheck 40.5 to 45.6 e- over three fixed-seed samples (the same seeds,
+  but new draws, because the netlist changed), and the pixel's spread
+  to trim fell from 9.9 to 8.1 mV rms. The channel takes 7 uW more and the
+  cluster 2,523 uW against 2,600.
