@@ -6,12 +6,19 @@ SKY130. It turns the charge of an X-ray (0 to 36,000 electrons, 160 keV at
 4.42 eV a pair) into a semi-Gaussian pulse that peaks about 1.05 us after the
 charge arrives, compares it with a threshold, and lets a production tester
 inject charge and count hits without a radioactive source. It resolves
-charge to 42 e- rms at nominal leakage (46 e- at 20 pA) and takes 136 uW.
+charge to 42 e- rms at nominal leakage (46 e- at 20 pA) and takes 143 uW.
 
 Every figure below names the run that made it and says whether it comes from
 the extracted core (csa_core drawn and extracted, capacitance only, the other
 blocks as schematics), from the schematic, or from the channel's Verilog-A
 model. The CI figures come from ``.ci/run`` (``make test``) on a clean clone.
+The vref branch of the bias block was doubled in width and current after
+the first cluster runs. ``make datasheet-runs`` (pulse, linearity, noise,
+supply and recovery) and CI were run again on the new circuit. The other
+figures from runs outside CI (the noise on vdda, the 100-sample threshold,
+the loads on shaper_out, the kick on vth, the crossings, the line width and
+the S-curve) come from the circuit before that change and were not run
+again.
 
 Block diagram
 -------------
@@ -227,14 +234,14 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
    * - ENC, 0.4 pA (e- rms)
      -
      - 42.4
-     - 41.1
-     - 47.3
+     - 41.0
+     - 47.2
      - extracted, noise testbench, ``make datasheet-runs``
    * - INL, 0 to 36,000 e- (% FS)
      - 1
-     - 0.019
+     - 0.018
      - 0.040
-     - 0.032
+     - 0.024
      - extracted, linearity testbench, CI
    * - Gain (uV per e-)
      -
@@ -251,18 +258,18 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
    * - Undershoot after 20,000 e- (% of peak)
      - 3
      - 0
-     - 0.005
+     - 0.007
      - 0
-     - extracted, pulse testbench, CI (0.22 at worst over 20 mismatch samples at tt)
+     - extracted, pulse testbench, CI (0.23 at worst over 20 mismatch samples at tt)
    * - Test-mode gain error (%)
      - 5
-     - 0.23
-     - 0.05
-     - 0.98
+     - 0.17
+     - 0.01
+     - 0.89
      - extracted, testpulse testbench, CI
    * - Power at 1.8 V, 27 C, vdda and vddd (uW)
      - 200
-     - 135.7
+     - 142.6
      -
      -
      - extracted, power testbench, CI (vddd under 0.001 uW idle)
@@ -287,12 +294,12 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
    * - Bias and baseline start-up (us)
      - 20 and 200
      - 9.7, 97
-     - 11.1, 131
-     - 9.0, 77
+     - 11.1, 132
+     - 9.0, 78
      - extracted, startup testbench, CI
    * - Model peak against the transistors, 10,000 e- (%)
      - 3
-     - 1.38
+     - 1.39
      - 1.52
      - 1.23
      - model against extracted, model testbench, CI
@@ -304,13 +311,13 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - extracted, recovery testbench, ``make datasheet-runs``
    * - Supply step of 10 mV referred to the input (e-)
      -
-     - 8,477
-     - 10,064
-     - 7,043
+     - 8,506
+     - 10,108
+     - 7,068
      - extracted, supply testbench, ``make datasheet-runs``
    * - Threshold dispersion before trim (e- rms, stretch)
      - 250
-     - 669
+     - 672
      -
      -
      - extracted, threshold testbench, 30 samples, CI (unmet)
@@ -395,13 +402,13 @@ Supply
   the sequencer. A signal crosses between them only into a gate. Both run
   from 1.62 to 1.98 V, and either may sit at one end while the other sits
   at the other (the two split-supply crossings of ``make crossings``).
-  A 10 mV step on vddd gives a shaper excursion of only 6.4 electrons at tt
-  (7.7 at ss_cold, 25.1 at ff_hot, extracted, supply testbench, run with
-  ``signoff sim benches/datasheet.toml supply`` on the split circuit).
+  A 10 mV step on vddd gives a shaper excursion of only 7.3 electrons at tt
+  (7.6 at ss_cold, 27.5 at ff_hot, extracted, supply testbench,
+  ``make datasheet-runs``).
 
   The input device's source sits on vdda, so the analog supply is an input
   of the channel. A 10 mV step on vdda gives a shaper excursion equal to
-  8,477 electrons at tt (10,064 at ss_cold, 7,043 at ff_hot, extracted,
+  8,506 electrons at tt (10,108 at ss_cold, 7,068 at ff_hot, extracted,
   same runs), so a step of 120 uV already looks like 100 electrons. White
   noise on vdda of 26.1 nV/sqrt(Hz) from 1 kHz to 100 MHz adds 10 % to the
   ENC at tt (22.2 at ss_cold, 34.9 at ff_hot). vdda must be quiet and
@@ -424,11 +431,11 @@ Threshold
   needs more than the static trip to fire: 0.7 to 1.8 mV over vth at
   10,000 e- (60 to 150 e-), 0.2 to 0.4 mV at 2,500 e- and 3 to 4 mV at
   36,000 e- (case 24), so thresholds are calibrated with S-curves from
-  injection. Before trim the threshold scatters by 669 e- rms from pixel to
+  injection. Before trim the threshold scatters by 672 e- rms from pixel to
   pixel over the CI run's 30 samples, mostly from the shaper's baseline
-  (660 e-, 7.8 mV), so a per-pixel trim DAC is needed to reach the 250 e-
-  stretch figure. Over 100 samples at tt the same testbench gives 629 e- rms
-  (``signoff sim``, outside CI).
+  (670 e-, 7.9 mV), so a per-pixel trim DAC is needed to reach the 250 e-
+  stretch figure. Over 100 samples at tt the same testbench gave 629 e- rms
+  (``signoff sim``, outside CI, before the vref branch was doubled).
 
 Output
   shaper_out is a 100 kOhm source, which makes the fourth pole with its load,
@@ -443,7 +450,7 @@ Power-up and configuration
   At power-up the bias holds the reset off while the amplifier's lines
   settle, and then lets it bring the anode up to its operating point from
   below. The baseline is within 5 mV of its operating point after 97 us at
-  tt, 131 us at ss_cold and 77 us at ff_hot, and after 87 to 102 us at the
+  tt, 132 us at ss_cold and 78 us at ff_hot, and after 87 to 102 us at the
   four crossings (extracted, startup testbench, CI and ``make crossings``).
   At the end of that 300 us run vcsa still sits 0.11 to 0.16 V above its
   operating point and returns with the reset's own time constant, which the
@@ -467,7 +474,7 @@ Area
 Open points
 -----------
 
-- The threshold dispersion stretch figure (250 e- rms) is not met: 669 e-
+- The threshold dispersion stretch figure (250 e- rms) is not met: 672 e-
   rms before trim over the CI run's 30 samples.
 - shaper_out drives 1 pF at most, and the first trim write after power-up
   disturbs the channel for up to 7 us. A 50 kOhm output resistor and a reset

@@ -540,3 +540,14 @@ Trimmed spread lost at 70 C
   but new draws, because the netlist changed), and the pixel's spread
   to trim fell from 9.9 to 8.1 mV rms. The channel takes 7 uW more and the
   cluster 2,523 uW against 2,600.
+
+CI past its 30 minutes
+  The first CI run with the array took 2,072 s. Five testbenches at once
+  left three cores idle, the cluster's rows came last in the configuration,
+  so their longest runs started after 923 s, and each of the three
+  cluster_loops runs swept 360 frequencies twice for each line. The
+  cluster's rows now come first, the tests and the drawn core's
+  configuration run beside the channel's, the loop analysis sweeps 10 kHz to
+  200 MHz at 20 points a decade (the same margins to 0.04 degrees), and
+  pixel_threshold takes its gain from one pulse at ptrim code 1 instead of
+  a shaping search (30 instead of 43 s a run). The next CI run took 1,606 s.

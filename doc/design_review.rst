@@ -417,10 +417,11 @@ The plan for the 4 x 4 cluster and the supply split was read by one reviewer
 with no part in it, who worked its cases by hand and in short decks at tt on
 the extracted core. Each finding was checked before the plan was fixed. The
 cluster's own blocks (the pixel's trim DAC and buffer, the shared threshold
-DAC and the reference mirror) are now built and tested on one pixel. The
-16-pixel testbenches that cover some of these cases are the next stage, and
-are named below as planned (cluster_trim, cluster_flood, cluster_function,
-cluster_power and ``make cluster-system``).
+DAC and the reference mirror) were built and tested on one pixel, and the
+16-pixel array now runs unclocked at every corner in the cluster_trim,
+cluster_flood, cluster_function, cluster_power and cluster_loops
+testbenches. ``make cluster-system`` and the cluster's sequencer are still
+planned.
 
 .. list-table::
    :header-rows: 1
@@ -442,11 +443,12 @@ cluster_power and ``make cluster-system``).
        the injection line and the configuration pins driven through real
        source impedances. The whole cluster with its sequencer runs at tt
        outside CI, and the logic's testbench runs around the model.
-     - The one-pixel testbenches of this stage (trim_dac, threshold_dac,
-       pixel_threshold, loops, startup) run unclocked. Planned:
-       cluster_trim, cluster_flood and cluster_function unclocked at every
-       corner, ``make cluster-system`` at tt outside CI. The CI wall time is
-       recorded in the README.
+     - cluster_trim, cluster_flood, cluster_function, cluster_power and
+       cluster_loops run unclocked in CI, the tester driving the
+       configuration pins and the injection line through 1 kOhm. A 16-pixel
+       run takes 65 to 430 s and holds 3.8 GB, so CI runs at most five at
+       once. The CI wall time is recorded in the README. Planned:
+       ``make cluster-system`` at tt outside CI.
    * - 26
      - Comparator kick. The comparator draws about 1.1 pF times the slope of
        shaper_out through vth, 0.9 uA on the rising edge at 36,000 e-.
@@ -460,8 +462,11 @@ cluster_power and ``make cluster-system``).
      - trim_dac.zout_ohm (269 to 360 Ohm) and trim_dac.supply_ua (3.4 to
        5.0 uA) at every corner in the CI run, trim_dac.load_shift_mv
        printed (0.24 to 0.36 mV), loops.trim_pm_deg (58.8 to 61.0 degrees).
-       Planned: the quiet pixel's vth and shaper_out and the shared lines
-       in cluster_flood.
+       cluster_flood at every corner in the CI run: the quiet pixel's
+       shaper_out moves 3.0 to 7.0 e-, its vth 0.013 to 0.026 mV and the
+       shared lines 0.021 to 0.028 mV against vssa (limit 0.2 mV), with no
+       false hit at 1,000 e-. The same at the two split-supply crossings
+       (README, Cluster).
    * - 27
      - Trim span taken from the supply. A span of 80 mV at 1.8 V is 72 mV at
        1.62 V and 88 mV at 1.98 V, so a trim found at tt keeps 10 % of each
@@ -474,8 +479,11 @@ cluster_power and ``make cluster-system``).
        offset. A bandgap reference is a later improvement.
      - pixel_threshold.step_mv at every corner shows the step moving with
        vdda (1.18, 1.33 and 1.48 mV at 1.62, 1.8 and 1.98 V in the CI run).
-       Planned: cluster_trim at every corner with its recheck, and the
-       cluster's page of the datasheet.
+       cluster_trim finds the codes at each corner's own supply and
+       temperature and rechecks at 0 and 70 C: 30.0 to 34.2 e- rms after
+       the trim and 40.5 to 45.6 e- at the worst recheck over three samples
+       in the CI run (limit 50). Planned: the datasheet's statement of the
+       supply's share.
    * - 28
      - Logic power. About 700 flops at 10 MHz take some 0.32 mW before the
        clock tree, so the cluster reaches 2.9 mW against a budget of 2.6 mW.
@@ -484,8 +492,10 @@ cluster_power and ``make cluster-system``).
        counted apart on vddd, and the chain, update and counter clocks run
        only while needed.
      - The power testbench prints analog_uw and logic_uw apart, and its row
-       counts both (135.7 uW at tt, of which vddd under 0.001 uW idle). Planned: cluster_power and the cluster sequencer's
-       clock gating.
+       counts both (142.6 uW at tt, of which vddd under 0.001 uW idle).
+       cluster_power gives 2,523 uW on vdda at tt (limit 2,600) and
+       0.007 uW on vddd without the clock. Planned: the cluster sequencer's
+       clock gating and its power with the clock running.
    * - 29
      - The locked corners had no second supply, and an included file cannot
        be added to, so a deck using vddd failed at every CI corner.
@@ -504,6 +514,7 @@ cluster_power and ``make cluster-system``).
        step of at most 1.5 mV. The periphery's replica is four pixels' vref
        branches in parallel.
      - pixel_threshold.spread_mv over 30 samples at tt against the span
-       (9.9 mV rms in the CI run, so the pixel's 84.0 mV span covers 4.2
-       sigma each side), and pixel_threshold.step_mv at every corner. Planned: the count of
-       pixels outside the span in cluster_trim.
+       (8.1 mV rms in the CI run, with the vref branch doubled, so the
+       pixel's 84.0 mV span covers 5.2 sigma each side),
+       pixel_threshold.step_mv at every corner, and
+       cluster_trim.outside_span (no pixel in any run).

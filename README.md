@@ -38,8 +38,8 @@ amplifier, the shaper, the bias and the comparator's analog stages, and the
 logic one (vddd, vssd) feeds the comparator's output inverters, the hit
 buffer, the injection driver and the sequencer's cells. A signal crosses
 between them only into a gate. The input device's source sits on vdda, so a
-10 mV step on vdda looks like 8,477 electrons at tt while the same step on
-vddd looks like 6.4 (supply testbench, ``signoff sim`` at tt).
+10 mV step on vdda looks like 8,506 electrons at tt while the same step on
+vddd looks like 7.3 (supply testbench, ``make datasheet-runs`` at tt).
 
 The three shaping time constants are trimmed together by ptrim[1:0], which
 adds capacitance on vcr (switched to vss) and unit capacitors in C1 and C2
@@ -66,7 +66,7 @@ blocks stay schematic.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run`
-on both configurations) in a clean clone of commit 50c94ef on 2026-12-22 with
+on both configurations) in a clean clone of commit db252df on 2026-12-23 with
 signoff 1.6c and ngspice 45, on the extracted csa_core with the other blocks
 as schematics.
 signoff labels these rows "met on the schematic" because four blocks have no
@@ -78,19 +78,19 @@ beside the corner figure.
 | Row | Testbench figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 45.6 | 44.6 | 50.1 | met |
-| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.019 | 0.040 | 0.032 | met |
+| INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.018 | 0.040 | 0.024 | met |
 | Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.068, 1.069 | 1.177, 1.178 | 1.006, 1.007 | met |
-| Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.22 at worst of 20 samples) | 0.005 | 0 | met |
-| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.23 | 0.05 | 0.98 | met |
-| Power at 1.8 V, 27 C, vdda and vddd | power.total_uw | at most 200 uW | 135.7 (vddd under 0.001) | | | met |
+| Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.23 at worst of 20 samples) | 0.007 | 0 | met |
+| Test-mode gain, 36,000 e- | testpulse.gain_error_pct | at most 5 % | 0.17 | 0.01 | 0.89 | met |
+| Power at 1.8 V, 27 C, vdda and vddd | power.total_uw | at most 200 uW | 142.6 (vddd under 0.001) | | | met |
 | Whole channel, counts | system.count_error | 0 | 0 | 0 | 0 | met |
 | CSA phase margin | loops.csa_pm_deg | at least 50 deg | 88.2 | 87.8 | 88.7 | met |
 | INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 85.8 | 88.4 | 83.7 | met |
 | INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.8 | 89.6 | 85.7 | met |
 | Bias start-up | startup.bias_settle_us | at most 20 us | 9.7 | 11.1 | 9.0 | met |
-| Baseline start-up | startup.baseline_settle_us | at most 200 us | 97 | 131 | 77 | met |
-| Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.38 | 1.52 | 1.23 | met |
-| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 669 (30 samples) | | | unmet, printed |
+| Baseline start-up | startup.baseline_settle_us | at most 200 us | 97 | 132 | 78 | met |
+| Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.39 | 1.52 | 1.23 | met |
+| Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 672 (30 samples) | | | unmet, printed |
 | Sequencer testbench | seq_bench.failures | 0 | 0 of 17 cases | | | met |
 | Sequencer reset in Icarus | seq_reset.unknown_outputs | 0 | 0 | | | met |
 | Sequencer flow, sky130_fd_sc_hd at 10 MHz | seq_flow.route_violations, setup_slack_ns, hold_slack_ns | 0, at least 0, at least 0 | 0, 36.267 ns, 0.212 ns (worst of slow and fast, 5 % derate) | | | met |
@@ -103,11 +103,13 @@ seq_bench. The core's own configuration (signoff/csa_core.toml) passes zero
 DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
 and its planted layout fault, which LVS catches. The cluster's rows and its
-planted trim fault are in the Cluster section below. That CI run ran 145
-Python tests and took 901 s of wall time on 8 cores with an empty HOME,
-with only document edits running beside it. signoff/pending holds only the parts of the cluster
-that are not built yet: the 16-pixel array, its sequencer, the whole
-cluster's run, the equalisation and the cluster's datasheet.
+planted trim fault are in the Cluster section below. That CI run ran 184
+Python tests and took 1,606 s of wall time on 8 cores with an empty HOME,
+with only document edits running beside it. It runs at most five
+testbenches at once, because a 16-pixel testbench holds 3.8 GB in ngspice.
+signoff/pending holds only the parts of the cluster that are not built yet:
+its sequencer, the whole cluster's run, the equalisation and the cluster's
+datasheet.
 
 The startup testbench also prints vcsa - anode at the end of its 300 us run,
 which is positive once the reset conducts forward and the amplifier has left
@@ -153,14 +155,15 @@ Which device in the bias carries the rise was not traced.
 The threshold testbench refers a threshold 0.1 V above vbl to the input with
 the gain of the chosen code, takes the baseline against vbl from an operating
 point, and finds the comparator's rising trip with a slow ramp of vth. Over 30
-fixed-seed samples at tt the threshold scatters by 669 e- rms: the baseline by
-660 e- (7.8 mV) and the comparator by 60 e- (0.70 mV). The 250 e- stretch stays
+fixed-seed samples at tt the threshold scatters by 672 e- rms: the baseline by
+670 e- (7.9 mV) and the comparator by 58 e- (0.68 mV). The 250 e- stretch stays
 unmet because of the shaper baseline, which the later cluster's trim DAC is
-planned to take out. The hysteresis is 2.0 to 3.0 mV. The figure was 536 e-
-before the reset hold was added. Over 100 samples at tt (`signoff sim
-signoff/channel.toml threshold --corner tt --samples 100`) the testbench
-gives 629 e- now and 584 e- on the circuit before the change, so most of the
-move comes from the 30-sample estimate itself.
+takes out (cluster_trim, Cluster). The hysteresis is 2.1 to 3.0 mV. The
+figure was 536 e- before the reset hold was added. Over 100 samples at tt
+(`signoff sim signoff/channel.toml threshold --corner tt --samples 100`) the
+testbench gave 629 e- with the reset hold and 584 e- on the circuit before
+it, so most of the move comes from the 30-sample estimate itself. Those
+100-sample runs predate the doubled vref branch and were not run again.
 
 ![shaper_out, hit and the injection switch during the system testbench at tt](doc/figures/system_tt.png)
 
@@ -187,7 +190,7 @@ signoff/channel.toml) runs the transistor channel's trim search, then the
 amplifier, each integrator and the discriminator alone at that corner and
 code, fits the model's parameters in Python (icefield/fit.py), and compares
 the model's peak for 10,000 electrons with the transistors'. In the CI run
-the model lay 1.38 % below the extracted channel at tt, 1.52 % at ss_cold and
+the model lay 1.39 % below the extracted channel at tt, 1.52 % at ss_cold and
 1.23 % at ff_hot. The slow share (10.8 % of the step over 0.75 us at tt) is the
 reset gates' bias following the well that vcsa drives (Design notes, "Slow
 share of the amplifier step").
@@ -229,7 +232,10 @@ of 50c94ef), and every row is met there too:
 
 At the split crossings the cluster's amplifiers keep 59.7 to 60.6 degrees
 (trim buffer) and 69.6 to 76.4 degrees (vthl and vthh), and the threshold
-lines settle in 97.7 and 103.7 us from a dead start.
+lines settle in 97.7 and 103.7 us from a dead start. These crossings were not
+run again after the vref branch of the bias block was doubled (commit
+e283cf3). The cluster's flood was, at the two split-supply crossings
+(Cluster).
 
 The slow-passive crossing first peaked at 1.3016 us, which shortened the
 shaper's resistors by 3 %, the test pulse first read 5 to 8 % high until
@@ -318,9 +324,10 @@ The specification's later stage puts sixteen channels at 250 um pitch in a
 (cells/pixel.spice) keeps the whole channel with its own bias, and adds a
 6-bit trim of its own threshold and an injection gate. The periphery on one
 side holds what the pixels share: the threshold DAC, the reference mirror
-and, in the next stage, the cluster's sequencer. This stage builds and tests
-the new blocks on one pixel. The 16-pixel array and its sequencer are still
-open in signoff/pending.
+and, in the next stage, the cluster's sequencer. The new blocks were proven
+on one pixel first, and the 16-pixel array (cells/cluster.spice) now stands
+at every corner without its sequencer. The sequencer and the whole
+cluster's run with it are still open in signoff/pending.
 
 ```
   vbl_ref --+                                     pixel (x16): the channel, plus
@@ -356,7 +363,7 @@ every trim's is mid-code (32), so no pixel fires before it is configured;
 those values belong to the cluster's sequencer, and the testbenches of this
 stage drive the bits through 1 kOhm from the tester.
 
-The results come from the same CI run as the channel's (commit 50c94ef), on
+The results come from the same CI run as the channel's (commit db252df), on
 the schematic with the channel's core extracted where a channel is in the
 deck. The pixel_threshold testbench pulls shaper_out slowly through the
 comparator's trip with a current from the tester, at trim codes 32, 0 and 63,
@@ -378,21 +385,23 @@ cluster and thr takes it out.
 | Line span, vthh - vthl | threshold_dac.span_mv | printed | 85.4 | 75.6 | 94.7 |
 | Threshold at thr 0 against vbl_ref - span/2 | threshold_dac.zero_mv | printed | -0.87 | -1.72 | -0.13 |
 | vthl, vthh impedance at 2 MHz | threshold_dac.vthl_zout_ohm, vthh_zout_ohm | printed | 1384, 1127 | 1412, 1168 | 1381, 1153 |
-| Periphery current, sixteen copies included | threshold_dac.periphery_ua | at most 130 uA | 89.8 | 84.5 | 96.0 |
+| Periphery current, sixteen copies included | threshold_dac.periphery_ua | at most 130 uA | 105.1 | 99.8 | 111.3 |
 | Reference copies, worst error | threshold_dac.copy_error_pct | printed | 0.26 | 0.70 | 0.13 |
 | Reference amplifier, vthl and vthh phase margins | loops.dacr_pm_deg, vthl_pm_deg, vthh_pm_deg | at least 50 deg | 88.9, 72.3, 72.3 | 88.9, 75.1, 75.2 | 89.1, 69.0, 68.5 |
 | vthl and vthh settled after a dead start | startup.threshold_settle_us | at most 200 us | 100.3 | 118.6 | 83.2 |
 | Pixel's trim step, codes 0 to 63 | pixel_threshold.step_mv | at most 1.5 mV | 1.333 | 1.179 | 1.481 |
 | Pixel's trim span | pixel_threshold.span_mv | printed | 84.0 | 74.3 | 93.3 |
-| Spread to trim, 30 samples at tt | pixel_threshold.spread_mv, spread_e | at most 10.4 mV rms (stretch 890 e-) | 9.92 mV, 835 e- | | |
+| Spread to trim, 30 samples at tt | pixel_threshold.spread_mv, spread_e | at most 10.4 mV rms (stretch 890 e-) | 8.13 mV, 695 e- | | |
 
 Every row is met. The spread's limit is a quarter of the pixel's half-span
-at tt, so the span covers 4.2 sigma each side. Over the 30 samples the
-pixel's baseline sits -17.8 to +21.5 mV from vbl_ref (9.2 mV rms), the
-trim's output at code 32 scatters by 6.0 mV rms against vbl_ref (the
-buffer's and the lines' offsets together), the comparator by 0.57 mV, and
-the worst sample needs 26.2 mV of the 42 mV on its side. The channel's own threshold testbench and its stretch
-row are unchanged: the untrimmed 669 e- against the pixel's own vbl.
+at tt, and with the vref branch doubled the span now covers 5.2 sigma each
+side. Over the 30 samples the pixel's baseline sits -15.5 to +20.9 mV from
+vbl_ref (8.2 mV rms), the trim's output at code 32 scatters by 6.3 mV rms
+against vbl_ref (the buffer's and the lines' offsets together), the
+comparator by 0.60 mV, and the worst sample needs 18.8 mV of the 42 mV on
+its side. The gain for spread_e comes from one 10,000 e- pulse at ptrim
+code 1, tt's code. The channel's own threshold testbench and its stretch
+row measure the untrimmed 672 e- against the pixel's own vbl.
 
 The planted fault (tests/faults/pixel_trim_bit_swapped.patch) crosses the
 gates of bit 4's transmission-gate pair, so the trim follows code XOR 16. It
@@ -400,38 +409,159 @@ fails trim_dac.nonmonotonic (two wrong-way steps of about 43 mV) at every
 corner, and signoff's faults check catches it in the CI run.
 
 Because the step and the span follow vdda, each 1 % of supply change after
-a trim brings back 1 % of every pixel's offset (by design, not yet measured:
-the array's trim testbench will recheck it). At the two split-supply
+a trim brings back 1 % of every pixel's offset (by design, not measured yet). At the two split-supply
 crossings the new amplifiers keep their margins (Crossings, above).
+
+### The array
+
+cells/cluster.spice places the sixteen pixels in four columns of four, with
+the periphery (threshold_dac and iref_mirror) along the edge next to row 0
+and the DAC at its centre. Pixel p sits in row p / 4 and column p mod 4. The
+lines that cross the cluster carry estimated wire loads. vthl, vthh and vtp
+run as a trunk from the DAC to the four columns and then up each column, in
+2 um of metal 3 (5.9 Ohm and 37.5 fF every 250 um), and the injection line
+follows the same route in 0.5 um of metal 2. Each pixel's own lines (its iref
+copy, six trim bits, enable, hit and the shaper_out monitor) climb its
+column at 0.15 fF/um, from 19 fF in row 0 to 131 fF in row 3. The fourth
+pole's 1 pF sits on chip at each shaper output. The periphery holds 100 pF
+of MOS decoupling on each domain. No coupling between neighbouring pixels'
+nodes is modelled, and neither is the supply grid's resistance.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdda, vssa, vddd, vssd | supply | analog and logic domains |
+| anode0 to anode15 | in | detector anodes |
+| iref | in | 1 uA into the pin, copied to every pixel and the periphery |
+| vtp, inject | in | test-pulse level and the shared injection line |
+| thr0 to thr7, ptrim0, ptrim1 | in | global threshold and shaping code |
+| trim<p>_0 to trim<p>_5, enable<p> | in | each pixel's 6-bit trim and injection enable |
+| hit0 to hit15 | out | discriminator outputs, to the sequencer's capture flops |
+| shaper_out0 to shaper_out15 | out | shaper monitors |
+
+The array's testbenches run without the clock (design review, case 25). The
+tester drives every configuration pin through 1 kOhm from
+benches/cluster_fixture.spice, which benches/gen_cluster_pins.py writes. A
+16-pixel deck expands in about 30 s and holds 3.8 GB in ngspice, and an
+operating point takes about 21 s with KLU, so each testbench keeps its
+phases in one transient with `stop`, `alter` and `resume`.
+
+- cluster_trim takes the baselines and every pixel's vth from the
+  operating point at mid-code, moves thr so that the pixels' mean threshold
+  sits 20 mV above their baselines, and chooses each code. A slow ramp of
+  current into every shaper_out (1 mV/us) then finds each comparator's own
+  trip, the codes are corrected once, and a second ramp measures the trimmed
+  thresholds. The same run rechecks them at 0 and 70 C with the codes kept.
+  Electrons use the gain of a 10,000 e- detector pulse in pixel 0 at the
+  trim temperature.
+- cluster_flood feeds the four supply pins through 2 nH and 0.5 Ohm each.
+  Pixel 9 takes a first 36,000 e- pulse that sets thr for 1,000 e-, then
+  fifteen pixels take 36,000 e- together at 8 us while pixel 12 stays quiet,
+  and pixel 9 takes 36,000 e- alone at 17 us. Pixel 12 is at the far end of
+  the longest line run, and pixel 9 is an inner pixel with neighbours 5, 8,
+  10 and 13. The analog figures are taken against the cluster's own vssa,
+  because at the hit edges the whole analog domain moves against the board
+  (vssa_mv printed apart).
+- cluster_function enables pixels 15 (the far corner, at the end of the
+  injection line) and 6 (inside), sets thr 3,000 injected electrons above
+  the baseline from the negative pulse of the first injection edge, and
+  fires two injections of 10,000 e- (vtp for 12 fF). Every pixel's hits are
+  counted.
+- cluster_power averages the idle supply currents over a transient, with
+  thr at its top code, mid-code trims and no pixel enabled.
+- cluster_loops measures the vthl and vthh buffers' phase margins with the
+  sixteen pixels and the lines' wires, by Tian's method across the buffers'
+  200 Ohm links.
+
+Every cluster testbench runs at ptrim code 1, which is tt's code. A shaping
+search would cost four pulses with their settling in a 16-pixel deck, and
+the figures in millivolts do not depend on the code. The figures in
+electrons use the gain measured in the same run at code 1, which is 10.4
+uV/e- at ss_cold and 13.1 at ff_hot (11.7 and 11.1 at those corners' own
+codes), so they are the electrons of code 1.
+
+The figures come from the CI run of commit db252df, on the schematic with
+the extracted core (signoff labels them "met on the schematic"). The
+mismatch samples are fixed seeds at tt.
+
+| Figure | Testbench figure | Limit | tt | ss_cold | ff_hot | 3 samples at tt |
+|---|---|---|---|---|---|---|
+| Threshold spread before trim | cluster_trim.untrimmed_e | printed | 0.47 | 0.44 | 0.35 | 408, 826, 606 |
+| Threshold spread after trim | cluster_trim.trimmed_e | at most 50 e- rms | 0.50 | 0.54 | 0.34 | 32.0, 34.2, 30.0 |
+| Recheck at 0 C, 70 C | cluster_trim.recheck_cold_e, recheck_hot_e | printed | 0.50, 0.49 | 0.56, 0.63 | 0.38, 0.34 | 34.2, 40.5; 34.3, 41.8; 32.4, 45.6 |
+| Recheck, worst of 0 and 70 C | cluster_trim.recheck_e | at most 50 e- rms | 0.50 | 0.63 | 0.38 | 40.5, 41.8, 45.6 |
+| Pixels outside the span | cluster_trim.outside_span | printed | 0 | 0 | 0 | 0, 0, 0 |
+| Quiet pixel's largest excursion in the flood | cluster_flood.quiet_e | at most 60 e- | 4.8 | 7.0 | 3.0 | |
+| False hits at 1,000 e- | cluster_flood.false_hits | 0 | 0 | 0 | 0 | |
+| Largest move of vthl or vthh | cluster_flood.line_mv | at most 0.2 mV | 0.023 | 0.021 | 0.028 | |
+| Quiet pixel's vth move | cluster_flood.vth_quiet_mv | printed | 0.021 | 0.013 | 0.026 | |
+| Analog ground against the board | cluster_flood.vssa_mv | printed | 0.14 | 0.11 | 0.08 | |
+| Hits against injections, 16 pixels | cluster_function.count_error | 0 | 0 | 0 | 0 | |
+| Idle power on vdda | cluster_power.analog_uw | at most 2,600 uW | 2,523 | | | |
+| Idle power on vddd | cluster_power.logic_uw | printed | 0.007 | | | |
+| vthl, vthh phase margins in the array | cluster_loops.vthl_pm_deg, vthh_pm_deg | at least 50 deg | 67.5, 70.7 | 72.2, 74.3 | 65.5, 69.0 | |
+
+Every row is met. The untrimmed and trimmed figures of a nominal run are
+below 1 e-, because its pixels differ only by their wiring and every code
+is 32. The mismatch samples are the real test: over the three, the codes
+run from 16 to 49, no pixel needs more than the span, and the trimmed
+spread of 30 to 34 e- is mostly the step's rounding (1.33 mV / sqrt(12),
+33 e-). At 70 C the pixels' baselines drift apart from vbl_ref by about
+0.25 mV rms, which brings the spread to 41 to 46 e-.
+
+Outside CI, `make crossings` runs cluster_flood at the two split-supply
+crossings on the same cells (`signoff sim benches/crossings.toml
+cluster_flood --corner ff_hot_split,ss_cold_split`, commit e283cf3):
+
+| Figure | ff, vdda 1.62 V, vddd 1.98 V, 70 C | ss, vdda 1.98 V, vddd 1.62 V, 0 C |
+|---|---|---|
+| cluster_flood.quiet_e | 4.6 | 5.2 |
+| cluster_flood.false_hits | 0 | 0 |
+| cluster_flood.line_mv | 0.023 | 0.026 |
+| cluster_flood.vth_quiet_mv | 0.019 | 0.024 |
+| cluster_flood.vssa_mv, vddd_mv | 0.30, 5.6 | 0.18, 2.8 |
+
+Both meet the flood's limits. The logic domain rings by up to 5.6 mV when
+the fifteen hits switch together, and the trim bits reach the ladders'
+gates only through two inverters on vdda.
 
 ### Open points of the cluster
 
-- The 16-pixel array (trim, flood, function and power testbenches), the
-  cluster's sequencer, the whole cluster's run, the equalisation on the
-  model and the cluster's datasheet are not built yet, and stand in
-  signoff/pending.
-- vthl and vthh are 1.1 to 1.4 kOhm at 2 MHz. The pixels' buffers take the
-  comparators' kick, so the lines carry the ladders' DC current and small
-  residues. The flood testbench of the next stage is what judges them.
+- The cluster's sequencer, the whole cluster's run with it, the
+  equalisation on the model and the cluster's datasheet are not built yet,
+  and stand in signoff/pending.
+- The array's testbenches drive the trim bits from the board through
+  1 kOhm. On silicon the sequencer's flops drive them from the chip's own
+  vddd and vssd, so the trim lines carry more of the logic's bounce. A short
+  deck at ff, vdda 1.62 V, vddd 1.98 V, 70 C with the bits driven on chip
+  gave a 0.47 mV glitch of about 1 ns on vthl, before pixel_trim took its
+  bits through inverters on vdda. That case was not run again after the
+  change. The quiet pixel's vth moved 0.013 mV in it.
+- In the nominal runs the fifteen hits of a flood land within about 1 ns of
+  each other, which is the worst case for the bounce. Mismatch would spread
+  them.
+- thr's zero moves with each cluster's mismatch: the code that put the
+  pixels' mean threshold 20 mV above their baselines was 10 to 32 over the
+  three samples, about 1,000 e- of spread from cluster to cluster, which a
+  tester takes out with thr. At a mean threshold only 4 mV above the
+  baselines, two comparators of one sample stayed high (the hysteresis is
+  2.7 mV), so the datasheet will need a lowest threshold.
+- Every cluster testbench runs at ptrim code 1 (above).
+- vthl and vthh are 1.1 to 1.4 kOhm at 2 MHz. In the flood they move by
+  under 0.03 mV against vssa at every corner and both split crossings,
+  because the pixels' buffers take the comparators' kick.
 - Found in the blocks' design runs (scratch decks, not committed): the trim
   buffer holds vth within 0.21 to 0.23 mV while a full-scale pulse rises,
   and vth spikes by 0.9 to 1.0 mV for 1 to 4 ns at the comparator's own
-  decision. The buffer's noise at vth is 79 to 90 uV rms to 2 MHz, and
-  its offset moves by 0.3 to 0.5 mV from 0 to 70 C.
+  decision. The buffer's noise at vth is 79 to 90 uV rms to 2 MHz.
 - Over 10 mismatch samples at tt the threshold DAC's zero moved by -7.6 to
   +13.0 mV, its DNL reached 0.75 LSB and the reference copies 2.0 to 4.9 %
-  (threshold_dac testbench, 10 samples, before the span was shortened).
-  The zero is common to a cluster and thr takes it out. The copies' error
-  moves each pixel's input-branch current by as much.
-- The pixel's ladder loads each line with up to 3.6 pF below 100 kHz through
-  its 3 pF filter. The fixture's pixel load carries 3 pF behind 50 kOhm for
-  the DAC's margins, and the array's testbenches will carry the real ladders.
-- The pixel's injection gate (a kit and2 of the shared injection line and
-  the pixel's enable, ahead of its injection driver) is in cells/pixel.spice
-  but no testbench of this stage fires it. The array's function testbench
-  is planned to inject into enabled and disabled pixels.
+  (threshold_dac testbench, 10 samples, before the span was shortened and
+  before the vref branch doubled). The zero is common to a cluster and thr
+  takes it out. The copies' error moves each pixel's input-branch current
+  by as much.
 - None of the new blocks is drawn. Their estimated area is about 6,500 to
-  7,000 um2 for pixel_trim.
+  7,000 um2 for pixel_trim, and the periphery's decoupling takes about
+  60 x 530 um.
 
 ## Using it
 
@@ -443,10 +573,10 @@ open items stand in signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make system` | The channel's main job: the whole channel with the sequencer acting at tt, then build/plots/system_tt.png of shaper_out, hit and the injection switch |
-| `make test` | Exactly what CI runs: builds the sequencer and the core's GDS, the Python tests, `signoff run` whole on signoff/channel.toml and signoff/csa_core.toml, and the pending list |
+| `make test` | Exactly what CI runs: builds the sequencer and the core's GDS, then the Python tests and `signoff run` on signoff/csa_core.toml beside `signoff run` on signoff/channel.toml (at most JOBS runs at once, from the memory), and the pending list |
 | `make layout` | build/layout/csa_core.gds from layout/csa_core.tcl (Magic, about 1 s) |
 | `make layout-plot` | doc/figures/csa_core_layout.png from the GDS (KLayout's Python module) |
-| `make crossings` | Outside CI: each block's shortest testbench at the four crossings, on the extracted core |
+| `make crossings` | Outside CI: each block's shortest testbench at the six crossings, and cluster_flood at the two split-supply ones, on the extracted core |
 | `make seq-flow` | The sequencer through the stock OpenROAD flow on sky130hd in build/seq_flow, then its route violations and its setup and hold slack at the slow and fast corners |
 | `make datasheet-runs` | Outside CI: the supply, recovery, pulse and linearity testbenches, and the noise testbench from 0.4 to 20 pA, at tt, ss_cold and ff_hot on the extracted core, into build/datasheet |
 | `make figures` | doc/figures/pulse_corners.png, linearity_corners.png, enc_leakage.png, scurve.png and line_122kev.png from the runs of `make datasheet-runs`, `make linewidth` and `make scurve` |
@@ -496,11 +626,11 @@ when shift falls.
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a block, and channel.spice, the level above |
+| cells | one SPICE subcircuit a block, and the levels above: channel.spice, pixel.spice and cluster.spice |
 | layout | the Magic script of the drawn core, its make rules and its plot |
 | rtl | the sequencer |
 | model | the channel's Verilog-A model and its parameters at tt |
-| benches | ngspice testbenches, their shared fixture, the sequencer's co-simulation wrapper and its reset testbench |
+| benches | ngspice testbenches, their shared fixtures (cluster_fixture.spice written by gen_cluster_pins.py), the sequencer's co-simulation wrapper and its reset testbench |
 | flow | the sequencer's OpenROAD flow script, its configuration and constraints |
 | icefield | Python measurements that the testbenches' post scripts run |
 | tests | known-answer tests of the measurements, with their cases, and the planted faults |
