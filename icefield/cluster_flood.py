@@ -1,9 +1,7 @@
 """Figures of the cluster's flood testbench, from the traces it wrote in its run folder."""
 
-import argparse
 import os
 import re
-import sys
 
 import numpy as np
 
@@ -153,24 +151,3 @@ def figures(folder):
     result = flood_figures(trace)
     result["cpu_s"] = cpu_seconds(os.path.join(folder, RUSAGE))
     return result
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasurementError("SIGNOFF_DIR is not set")
-        result = figures(folder)
-    except (MeasurementError, OSError, KeyError, ValueError) as error:
-        print(f"cluster_flood: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from icefield import dac, measure
+from icefield import cluster_flood, dac, measure
 
 ARRIVAL = 20e-6
 BASE_FROM = 19e-6
@@ -228,6 +228,7 @@ FIGURES = {
     "trim_dac": trim_dac_figures,
     "threshold_dac": threshold_dac_figures,
     "cluster_function": cluster_function_figures,
+    "cluster_flood": cluster_flood.figures,
 }
 
 

@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from icefield import cluster_flood, measure
+from icefield import cluster_flood, measure, post
 from icefield.measure import MeasurementError
 
 CASE = pathlib.Path(__file__).parent / "cases" / "cluster_flood"
@@ -157,32 +157,32 @@ def test_trace_that_ends_in_the_lone_pulse_fails():
 
 def test_main_prints_figures(tmp_path, capsys):
     write(tmp_path, load())
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 0
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "quiet_e = 50" in lines
     assert "false_hits = 0" in lines
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 1
 
     trace = load()
     del trace["v(xcl.xcol0.vthh3)"]
     write(tmp_path, trace)
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 1
 
     write(tmp_path, load())
     path = tmp_path / cluster_flood.TRACES
     lines = path.read_text().splitlines()
     lines[50] = lines[50].replace("e-01", "e-0l", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 1
 
     write(tmp_path, load())
     (tmp_path / cluster_flood.RUSAGE).unlink()
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 1
     text = (CASE / cluster_flood.RUSAGE).read_text()
     (tmp_path / cluster_flood.RUSAGE).write_text(text.replace("= 25.0", "= lots"))
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 1
     (tmp_path / cluster_flood.RUSAGE).write_text(text + text)
-    assert cluster_flood.main(["--folder", str(tmp_path)]) == 1
+    assert post.main(["cluster_flood", "--folder", str(tmp_path)]) == 1
