@@ -550,4 +550,5 @@ CI past its 30 minutes
   configuration run beside the channel's, the loop analysis sweeps 10 kHz to
   200 MHz at 20 points a decade (the same margins to 0.04 degrees), and
   pixel_threshold takes its gain from one pulse at ptrim code 1 instead of
-  a shaping search (30 instead of 43 s a run). The next CI run took 1,606 s.
+  a shaping search (30 instead of 43 s a run). The next CI runs took 1,606
+  and 1,643 s.

@@ -66,7 +66,7 @@ blocks stay schematic.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run`
-on both configurations) in a clean clone of commit db252df on 2026-12-23 with
+on both configurations) in a clean clone of commit 51940bd on 2026-12-23 with
 signoff 1.6c and ngspice 45, on the extracted csa_core with the other blocks
 as schematics.
 signoff labels these rows "met on the schematic" because four blocks have no
@@ -104,7 +104,7 @@ DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
 and its planted layout fault, which LVS catches. The cluster's rows and its
 planted trim fault are in the Cluster section below. That CI run ran 184
-Python tests and took 1,606 s of wall time on 8 cores with an empty HOME,
+Python tests and took 1,643 s of wall time on 8 cores with an empty HOME,
 with only document edits running beside it. It runs at most five
 testbenches at once, because a 16-pixel testbench holds 3.8 GB in ngspice.
 signoff/pending holds only the parts of the cluster that are not built yet:
@@ -363,7 +363,7 @@ every trim's is mid-code (32), so no pixel fires before it is configured;
 those values belong to the cluster's sequencer, and the testbenches of this
 stage drive the bits through 1 kOhm from the tester.
 
-The results come from the same CI run as the channel's (commit db252df), on
+The results come from the same CI run as the channel's (commit 51940bd), on
 the schematic with the channel's core extracted where a channel is in the
 deck. The pixel_threshold testbench pulls shaper_out slowly through the
 comparator's trip with a current from the tester, at trim codes 32, 0 and 63,
@@ -479,7 +479,7 @@ electrons use the gain measured in the same run at code 1, which is 10.4
 uV/e- at ss_cold and 13.1 at ff_hot (11.7 and 11.1 at those corners' own
 codes), so they are the electrons of code 1.
 
-The figures come from the CI run of commit db252df, on the schematic with
+The figures come from the CI run of commit 51940bd, on the schematic with
 the extracted core (signoff labels them "met on the schematic"). The
 mismatch samples are fixed seeds at tt.
 
