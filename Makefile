@@ -59,12 +59,14 @@ system: rtl layout
 	$(SIGNOFF) sim $(CONFIG) system --corner tt --samples 0
 	$(PYTHON) -m icefield.plots system build/signoff/channel.sim.system/spec/system/tt build/plots/system_tt.png
 
-# outside CI: each block's shortest testbench at the crossings, and the cluster's
-# flood at the two split-supply ones
+# outside CI: each block's shortest testbench at the crossings, the cluster's
+# flood at the two split-supply ones, and the threshold DAC where its current
+# is highest (ff, 1.98 V, 0 C, passives low)
 CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rc_high,ss_cold_rc_low,ff_hot_split,ss_cold_split
 crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loops pulse testpulse threshold startup --corner $(CROSSINGS) --samples 0
 	$(SIGNOFF) sim benches/crossings.toml cluster_flood --corner ff_hot_split,ss_cold_split --samples 0 --out build/signoff/crossings.cluster
+	$(SIGNOFF) sim benches/crossings.toml threshold_dac --corner ff_cold_high --samples 0 --out build/signoff/crossings.threshold_dac
 
 # the sequencer through the stock OpenROAD flow, in build/seq_flow
 seq-flow:

@@ -42,9 +42,12 @@ xr3 n3 n4 vss sky130_fd_pr__res_high_po w=0.35 l=32
 xr4 n4 vss vss sky130_fd_pr__res_high_po w=0.35 l=32
 .ends pixel_iref
 
-* a pixel's trim DAC between the threshold lines: 100 kOhm at its heaviest,
+* a stand-in for a pixel's trim DAC between the threshold lines: 100 kOhm,
 * 0.1 pF on each line, and its 3 pF output filter reached through the ladder
-* (250 kOhm or more in the cell, 50 kOhm here to be safe)
+* (200 kOhm or more in the cell, 50 kOhm here). The string passes about 0.9 uA
+* from vthh into vthl, more than twice the real ladder at its heaviest code,
+* and that current would carry part of vthl's top codes, so the threshold DAC's
+* own testbench loads the lines with real pixel_trim cells instead.
 .subckt pixel_load vthh vthl vss
 xr1 vthh n1 vss sky130_fd_pr__res_high_po w=0.35 l=24
 xr2 n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=24

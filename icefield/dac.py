@@ -30,6 +30,21 @@ def transfer(codes, levels):
     }
 
 
+def top_error(codes, levels, middle=128):
+    """How far the top code lies from the straight line through code 0 and code middle, in steps of that line.
+
+    The top codes ask the most current of a DAC's output stage, so a stage that
+    runs out of current bends the transfer there first.
+    """
+    codes, levels = measure._pairs(codes, levels, "codes and levels")
+    if not np.array_equal(codes, np.arange(codes.size)) or not 0 < middle < codes.size - 1:
+        raise MeasurementError(f"codes must run 0, 1, 2 ... past code {middle} without a gap")
+    lsb = (levels[middle] - levels[0]) / middle
+    if not lsb > 0:
+        raise MeasurementError(f"the output falls or stays from code 0 to code {middle}")
+    return float(abs(levels[-1] - (levels[0] + lsb * codes[-1])) / lsb)
+
+
 def trim_figures(codes, levels):
     result = transfer(codes, levels)
     return {
@@ -46,6 +61,9 @@ def threshold_figures(codes, low, high, reference):
     low, high, reference = (np.asarray(values, dtype=float) for values in (low, high, reference))
     if not low.shape == high.shape == reference.shape:
         raise MeasurementError("vthl, vthh and vbl_ref must have one level a code")
+    top = top_error(codes, low - reference)
+    if not low[-1] - reference[-1] > low[0] - reference[0]:
+        raise MeasurementError(f"vthl falls from code 0 to the top code, which lies {top:.1f} steps off the line through codes 0 and 128")
     result = transfer(codes, low - reference)
     span = high - low
     if not np.all(span > 0):
@@ -57,4 +75,5 @@ def threshold_figures(codes, low, high, reference):
         "span_mv": float(np.mean(span)) * 1e3,
         "span_range_mv": float(np.max(span) - np.min(span)) * 1e3,
         "zero_mv": float(low[0] + span[0] / 2 - reference[0]) * 1e3,
+        "top_error_lsb": top,
     }

@@ -84,6 +84,45 @@ def test_threshold_case_file():
     assert figures["zero_mv"] == pytest.approx(0.5, rel=1e-6)
 
 
+def test_threshold_case_top_error():
+    # the 0.3 mV bow peaks near code 128, so the line through codes 0 and 128 overshoots code 255
+    figures = post.threshold_dac_figures(CASES / "threshold_dac")
+    lsb = 1e-3 + 0.3e-3 / 128
+    assert figures["top_error_lsb"] == pytest.approx(0.3e-3 * 255 / 128 / lsb, rel=1e-3)
+
+
+@pytest.mark.parametrize("lsb", [1e-3, 2e-3])
+@pytest.mark.parametrize("bend", [-3, 3])
+def test_top_error_known_answer(lsb, bend):
+    codes, levels = ramp(256, lsb)
+    levels[-1] += bend * lsb
+    assert dac.top_error(codes, levels) == pytest.approx(3.0, rel=1e-9)
+    levels[-1] += bend * lsb
+    assert dac.top_error(codes, levels) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_top_code_fallen_fails_with_its_error():
+    # the output stage of vthl out of current: the top codes fall back below code 0
+    codes = np.arange(256)
+    reference = np.full(256, 0.9)
+    low = reference - 0.044 + 1e-3 * codes
+    low[220:] = reference[220:] - 0.05
+    with pytest.raises(MeasurementError, match="261.0 steps off"):
+        dac.threshold_figures(codes, low, low + 0.088, reference)
+
+
+def test_top_error_garbled_input_fails():
+    codes, levels = ramp(256, 1e-3)
+    with pytest.raises(MeasurementError):
+        dac.top_error(np.delete(codes, 40), np.delete(levels, 40))
+    with pytest.raises(MeasurementError):
+        dac.top_error(codes[:100], levels[:100])
+    with pytest.raises(MeasurementError):
+        dac.top_error(codes, levels[::-1])
+    with pytest.raises(MeasurementError):
+        dac.top_error(codes, np.where(codes == 200, np.nan, levels))
+
+
 def test_threshold_zero_below_reference():
     codes = np.arange(256)
     reference = np.full(256, 0.9)
