@@ -140,7 +140,7 @@ xlb   first_l vbl_ref tail_l tail_l sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad
 xlma  diode_l diode_l vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlmb  first_l diode_l vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlo   vthl first_l vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74      $ sinks the pixels' trim current, 20 uA at the mirror's density
-xls   vthl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74         $ 12 uA, above the full-scale DAC current
+xls   vthl vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48         $ 20 uA as ten of xbp's fingers, above the 13.5 uA that thr 255 drives into R_o
 xrzl  first_l compl vssa sky130_fd_pr__res_high_po w=0.35 l=10                                          $ 11 k, zero near the output pole
 xccl  compl vthl sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21                                            $ 1 pF
 

@@ -552,3 +552,37 @@ CI past its 30 minutes
   pixel_threshold takes its gain from one pulse at ptrim code 1 instead of
   a shaping search (30 instead of 43 s a run). The next CI runs took 1,606
   and 1,643 s.
+
+vthl out of current at the top codes
+  The vthl amplifier's output stage sources a fixed current from the bias
+  line, and its NMOS sink takes what the line does not need. At thr 255 the
+  line drives 211 units of the DAC's reference current into R_o, and that
+  current follows vdda and the resistor corner: 13.5 uA at ff, 1.98 V, 0 C
+  with the passives low. The source was drawn as 12 uA in 6 um fingers
+  against the bias diode's 4 um, and gave 10.9 uA at ff_hot, so the sink
+  turned off, the loop opened and thr 255 left vthl below its thr 0 level.
+  The threshold_dac testbench missed it, because the fixture's pixel_load
+  passed about 0.9 uA a pixel from vthh into vthl and made up the
+  difference. The real ladder passes at most 0.4 uA, and none at code 0.
+  The testbench now loads the lines with sixteen pixel_trim cells at code 0
+  and holds thr 255 to one step of the straight line through thr 0 and 128.
+  On the old source it gave 11.0 steps at tt and a falling transfer at
+  ff_hot (995.6 steps). The source is now ten 4 um fingers of the bias
+  diode (20 uA), which leaves the sink 6.4 uA at ff, 1.98 V, 0 C and
+  7.1 uA at ff_hot (operating points of a scratch deck under signoff's
+  start-up file), and the top code lies 0.06 to 0.15 steps off the line
+  at the three corners and at that crossing (``signoff sim`` of
+  threshold_dac, schematic). The periphery takes 9.5 uA more. With the
+  sink at its lowest current, a copy of cluster_loops at thr 255 kept vthl
+  62.0 to 66.6 degrees of margin at tt, ff_hot and ff, 1.98 V, 0 C.
+
+Operating points of the loaded threshold DAC
+  Newton's method alone does not converge on the threshold DAC's operating
+  points, so ngspice goes through gmin stepping at every one. With the
+  sixteen pixel_trim cells in the deck an operating point took 2.5 to
+  3.5 s, and the 256 codes 11 to 13 minutes a corner. The testbench now
+  counts through the codes in one transient, 4 us a code with 2 ns edges,
+  and reads each level 20 ns before the next code. At reltol 1e-4 every
+  level of codes 0 to 79 lay within 6 uV of its operating point at tt, on
+  the circuit before the change (63 uV at the default 1e-3, and 115 uV
+  with 2 us a code). A corner takes 3.6 to 6 minutes.

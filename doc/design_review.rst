@@ -518,3 +518,10 @@ planned.
        pixel's 84.0 mV span covers 5.2 sigma each side),
        pixel_threshold.step_mv at every corner, and
        cluster_trim.outside_span (no pixel in any run).
+   * - 31
+     - At thr 255, ff, 1.98 V, vthl's 12 uA source falls short of the
+       13.5 uA that R_o needs. The fixture's pixel loads hid it.
+     - major
+     - A 20 uA source, and real pixel_trim loads in the testbench.
+     - threshold_dac.top_error_lsb at every corner in CI, and in
+       ``make crossings``.
