@@ -139,7 +139,9 @@ Ports
      - test-pulse level, injected charge Cinj x vtp
    * - vbl
      - out
-     - shaper baseline reference, for the threshold DAC
+     - shaper baseline reference for a gate input only, such as the
+       threshold DAC's. It is the shaper's filtered reference behind about
+       2.4 MOhm, and the shaper follows it, so a resistive load fails
    * - shaper_out
      - out
      - semi-Gaussian output, 11.8 uV per electron at tt, a 100 kOhm source
@@ -291,7 +293,7 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - 88.4, 89.6
      - 83.7, 85.7
      - extracted, loops testbench, CI
-   * - Bias and baseline start-up (us)
+   * - Bias and baseline start-up, from the start of a 10 us supply ramp (us)
      - 20 and 200
      - 9.7, 97
      - 11.1, 132
@@ -373,14 +375,22 @@ pulse height is found in Python, and the line width is an estimate that
 adds the ENC of the noise testbench in quadrature to the core width of the
 heights, because the model is noiseless. Of the 2,000 events, 39 arrived
 close enough to merge with another pulse and 60 heights lie more than 2 %
-off the line. The core width from pile-up is 0.2 e-.
+off the line. The core width from pile-up is 0.2 e- in the model.
+
+The estimate leaves out the drift of the amplifier's operating point with
+the average signal current. The model's charge gain does not depend on that
+operating point, but the circuit's does: at 12.5 kHz the 27,600 e- pulses
+carry about 55 pA on average, far above the leakage, so vcsa rises and each
+pulse's height depends on the time since the one before. The circuit's line
+at this rate is therefore wider than the estimate in the table, and the
+0.2 e- core width is the model's, not the circuit's.
 
 .. list-table::
    :header-rows: 1
 
    * - Leakage
      - ENC (e- rms)
-     - Line width, FWHM
+     - Line width, FWHM (model estimate)
    * - 0.4 pA
      - 42.4
      - 100 e-, 442 eV (0.36 % at 122 keV)
@@ -414,10 +424,17 @@ Supply
   ENC at tt (22.2 at ss_cold, 34.9 at ff_hot). vdda must be quiet and
   filtered, with digital activity held off it during a measurement. Once
   settled, the baseline follows vdda
-  almost one for one (9.9 mV for 10 mV), and its last few millivolts settle
-  with a time constant of about 10 us. These figures halved when the sink
-  line's and vref's filters were returned to vdda for the reset hold (16,016
-  electrons at tt before). Which of the two does it was not traced.
+  almost one for one (9.9 mV for 10 mV), and after a rise its last few
+  millivolts settle with a time constant of about 10 us. These figures
+  halved when the sink line's and vref's filters were returned to vdda for
+  the reset hold (16,016 electrons at tt before). Which of the two does it
+  was not traced.
+
+  A fall of vdda is different. The reset conducts one way, so the charge
+  that the anode must lose after a fall is carried off only by the
+  detector's leakage and the reset's reverse conduction, and the gain stays
+  low until that charge has gone. vdda must not fall in steps during a
+  measurement, and large falls fail even inside the supply range.
 
 Threshold
   Set vth against vbl, which is the shaper's reference. The input pair's
@@ -449,9 +466,10 @@ Output
 Power-up and configuration
   At power-up the bias holds the reset off while the amplifier's lines
   settle, and then lets it bring the anode up to its operating point from
-  below. The baseline is within 5 mV of its operating point after 97 us at
-  tt, 132 us at ss_cold and 78 us at ff_hot, and after 87 to 102 us at the
-  four crossings (extracted, startup testbench, CI and ``make crossings``).
+  below. With both supplies ramped from 0 V in 10 us, the baseline is
+  within 5 mV of its operating point 97 us after the ramp starts at tt,
+  132 us at ss_cold and 78 us at ff_hot, and 87 to 102 us at the four
+  crossings (extracted, startup testbench, CI and ``make crossings``).
   At the end of that 300 us run vcsa still sits 0.11 to 0.16 V above its
   operating point and returns with the reset's own time constant, which the
   pole-zero network keeps out of the shaper. rst_n leaves ptrim at code 0,

@@ -28,9 +28,13 @@ pairs make the CR-RC2 shaper, and a 100 kOhm resistor with the 1 pF load adds
 a fourth pole at 1.6 MHz. A two-stage comparator makes the hit, and a
 constant-gm generator with start-up biases everything except the amplifier's
 input branch, which iref sets. At power-up the bias holds the reset off while
-the amplifier's lines settle from above, so the reset brings the anode up to
-its operating point from below and never strands charge at the input
-(Design notes, "Charge stranded at the input after a dead start"). The test-mode sequencer (rtl/sequencer.sv) runs
+the amplifier's lines settle from above, so after a dead start from 0 V the
+reset brings the anode up to its operating point from below and strands no
+charge at the input (Design notes, "Charge stranded at the input after a dead
+start"). After a supply dropout too short for the anode to discharge, the
+anode restarts from where it floated, and the input can stay displaced and the
+gain low for longer than the start-up time that the datasheet gives. At
+ss_cold that case fails. The test-mode sequencer (rtl/sequencer.sv) runs
 in ngspice through d_cosim and Icarus, behind kit standard cells at every pin.
 
 The channel has two supply domains. The analog one (vdda, vssa) feeds the
@@ -88,7 +92,7 @@ beside the corner figure.
 | INT1 phase margin, worst code | loops.int1_pm_deg | at least 50 deg | 85.8 | 88.4 | 83.7 | met |
 | INT2 phase margin, worst code | loops.int2_pm_deg | at least 50 deg | 87.8 | 89.6 | 85.7 | met |
 | Bias start-up | startup.bias_settle_us | at most 20 us | 9.7 | 11.1 | 9.0 | met |
-| Baseline start-up | startup.baseline_settle_us | at most 200 us | 97 | 132 | 78 | met |
+| Baseline start-up, from the start of a 10 us supply ramp | startup.baseline_settle_us | at most 200 us | 97 | 132 | 78 | met |
 | Model against transistors, 10,000 e- | model.peak_error_pct | at most 3 % | 1.39 | 1.52 | 1.23 | met |
 | Threshold dispersion (stretch) | threshold.threshold_e | at most 250 e- rms | 672 (30 samples) | | | unmet, printed |
 | Sequencer testbench | seq_bench.failures | 0 | 0 of 17 cases | | | met |
@@ -203,8 +207,14 @@ height in Python and adds the ENC of the noise testbench at tt in quadrature.
 It was last run on 2026-12-22 on the extracted core's fit of this circuit:
 the line is 100 e- (442 eV) FWHM at 0.4 pA and 107 e- (475 eV) at 20 pA.
 Pile-up merged 39 of the 2,000 events and moved 60 heights by more than 2 %,
-and it widens the line's core by only 0.2 e-. It is an estimate because the
-model is noiseless.
+and in the model it widens the line's core by only 0.2 e-. It is an estimate
+because the model is noiseless, and it leaves out the drift of the
+amplifier's operating point with the average signal current. The model's
+charge gain does not depend on that operating point, but the circuit's does:
+at 12.5 kHz the 27,600 e- pulses carry about 55 pA on average, well above the
+leakage, so vcsa rises and each pulse's height depends on the time since the
+one before. The circuit's line at this rate is wider than the estimate, and
+the 0.2 e- of pile-up is the model's figure, not the circuit's.
 `make scurve` steps the test charge through the model with a seeded trrandom
 noise current scaled to the ENC, and gives a width of 42.6 e- against 42.4 e-
 of ENC at 0.4 pA. Both are plotted in the datasheet.
@@ -602,7 +612,7 @@ checks that the other tools are present.
 | iref | in | 1 uA reference current into the pin, sets the CSA's 46 uA |
 | vth | in | discriminator threshold, absolute volts, set against vbl |
 | vtp | in | test-pulse level, 0 to 0.6 V (Q = Cinj x vtp) |
-| vbl | out | shaper baseline reference |
+| vbl | out | shaper baseline reference behind about 2.4 MOhm, which the shaper follows, for a gate input only (a resistive load fails) |
 | shaper_out | out | semi-Gaussian output into 1 pF, through 100 kOhm |
 | hit | out | discriminator output, through a kit buffer |
 | clk, rst_n | in | 10 MHz tester clock, asynchronous reset (low) |
