@@ -16,9 +16,9 @@ The vref branch of the bias block was doubled in width and current after
 the first cluster runs. ``make datasheet-runs`` (pulse, linearity, noise,
 supply and recovery) and CI were run again on the new circuit. The other
 figures from runs outside CI (the noise on vdda, the 100-sample threshold,
-the loads on shaper_out, the kick on vth, the crossings, the line width and
-the S-curve) come from the circuit before that change and were not run
-again.
+the loads on shaper_out, the kick on vth, the crossings' pulse, testpulse
+and threshold runs, the line width and the S-curve) come from the circuit
+before that change and were not run again.
 
 Block diagram
 -------------
@@ -231,7 +231,7 @@ At each corner the trim code whose peaking time is nearest 1.05 us is used:
      - 120 (stretch 60 at tt)
      - 45.6
      - 44.6
-     - 50.1
+     - 50.0
      - extracted, noise testbench, CI
    * - ENC, 0.4 pA (e- rms)
      -
@@ -380,7 +380,7 @@ off the line. The core width from pile-up is 0.2 e- in the model.
 The estimate leaves out the drift of the amplifier's operating point with
 the average signal current. The model's charge gain does not depend on that
 operating point, but the circuit's does: at 12.5 kHz the 27,600 e- pulses
-carry about 55 pA on average, far above the leakage, so vcsa rises and each
+carry about 55 pA on average, well above the leakage, so vcsa rises and each
 pulse's height depends on the time since the one before. The circuit's line
 at this rate is therefore wider than the estimate in the table, and the
 0.2 e- core width is the model's, not the circuit's.
@@ -468,8 +468,9 @@ Power-up and configuration
   settle, and then lets it bring the anode up to its operating point from
   below. With both supplies ramped from 0 V in 10 us, the baseline is
   within 5 mV of its operating point 97 us after the ramp starts at tt,
-  132 us at ss_cold and 78 us at ff_hot, and 87 to 102 us at the four
-  crossings (extracted, startup testbench, CI and ``make crossings``).
+  132 us at ss_cold and 78 us at ff_hot, and 87 to 103 us at the four
+  crossings (extracted, startup testbench, CI and ``make crossings`` on
+  the current circuit).
   At the end of that 300 us run vcsa still sits 0.11 to 0.16 V above its
   operating point and returns with the reset's own time constant, which the
   pole-zero network keeps out of the shaper. rst_n leaves ptrim at code 0,

@@ -460,10 +460,10 @@ planned.
        comparator, at most 500 Ohm up to 2 MHz, sinking and sourcing 1 uA,
        its offset trimmed with the rest. The pixel trim may draw 6 uA.
      - trim_dac.zout_ohm (269 to 360 Ohm) and trim_dac.supply_ua (3.4 to
-       5.0 uA) at every corner in the CI run, trim_dac.load_shift_mv
+       5.1 uA) at every corner in the CI run, trim_dac.load_shift_mv
        printed (0.24 to 0.36 mV), loops.trim_pm_deg (58.8 to 61.0 degrees).
        cluster_flood at every corner in the CI run: the quiet pixel's
-       shaper_out moves 3.0 to 7.0 e-, its vth 0.013 to 0.026 mV and the
+       shaper_out moves 3.0 to 7.0 e-, its vth 0.015 to 0.026 mV and the
        shared lines 0.021 to 0.028 mV against vssa (limit 0.2 mV), with no
        false hit at 1,000 e-. The same at the two split-supply crossings
        (README, Cluster).
@@ -480,8 +480,8 @@ planned.
      - pixel_threshold.step_mv at every corner shows the step moving with
        vdda (1.18, 1.33 and 1.48 mV at 1.62, 1.8 and 1.98 V in the CI run).
        cluster_trim finds the codes at each corner's own supply and
-       temperature and rechecks at 0 and 70 C: 30.0 to 34.2 e- rms after
-       the trim and 40.5 to 45.6 e- at the worst recheck over three samples
+       temperature and rechecks at 0 and 70 C: 30.1 to 35.1 e- rms after
+       the trim and 38.7 to 44.9 e- at the worst recheck over three samples
        in the CI run (limit 50). Planned: the datasheet's statement of the
        supply's share.
    * - 28
@@ -493,7 +493,7 @@ planned.
        only while needed.
      - The power testbench prints analog_uw and logic_uw apart, and its row
        counts both (142.6 uW at tt, of which vddd under 0.001 uW idle).
-       cluster_power gives 2,523 uW on vdda at tt (limit 2,600) and
+       cluster_power gives 2,540 uW on vdda at tt (limit 2,600) and
        0.007 uW on vddd without the clock. Planned: the cluster sequencer's
        clock gating and its power with the clock running.
    * - 29

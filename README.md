@@ -70,7 +70,7 @@ blocks stay schematic.
 ## Results
 
 The figures below come from `.ci/run` (`make test`, which runs `signoff run`
-on both configurations) in a clean clone of commit 51940bd on 2026-12-23 with
+on both configurations) in a clean clone of commit 35726e1 on 2026-12-23 with
 signoff 1.6c and ngspice 45, on the extracted csa_core with the other blocks
 as schematics.
 signoff labels these rows "met on the schematic" because four blocks have no
@@ -81,7 +81,7 @@ beside the corner figure.
 
 | Row | Testbench figure | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 45.6 | 44.6 | 50.1 | met |
+| ENC at 20 pA | noise.enc_e | at most 120 e- rms (stretch 60 at tt) | 45.6 | 44.6 | 50.0 | met |
 | INL, 0 to 36,000 e- | linearity.inl_pct | at most 1 % FS | 0.018 | 0.040 | 0.024 | met |
 | Peaking time, 0.4 and 20 pA | pulse.peaking_us | 0.8 to 1.3 us | 1.068, 1.069 | 1.177, 1.178 | 1.006, 1.007 | met |
 | Undershoot, 20,000 e-, 0.4 and 20 pA | pulse.undershoot_pct | at most 3 % | 0 (0.23 at worst of 20 samples) | 0.007 | 0 | met |
@@ -107,9 +107,9 @@ seq_bench. The core's own configuration (signoff/csa_core.toml) passes zero
 DRC errors in Magic's rules and the kit's KLayout deck, an LVS match, its area
 (7,382 um2 against 20,000), the amplifier's phase margin on its extraction,
 and its planted layout fault, which LVS catches. The cluster's rows and its
-planted trim fault are in the Cluster section below. That CI run ran 184
-Python tests and took 1,643 s of wall time on 8 cores with an empty HOME,
-with only document edits running beside it. It runs at most five
+planted trim fault are in the Cluster section below. That CI run ran 191
+Python tests and took 1,698 s of wall time on 8 cores with an empty HOME,
+with nothing else running beside it. It runs at most five
 testbenches at once, because a 16-pixel testbench holds 3.8 GB in ngspice.
 signoff/pending holds only the parts of the cluster that are not built yet:
 its sequencer, the whole cluster's run, the equalisation and the cluster's
@@ -146,15 +146,16 @@ testbench also prints each group's share, which add in power to the total:
 | rest of the amplifier | 6.5 | 6.0 | 8.1 |
 | shaper resistors | 34.1 | 32.7 | 38.1 |
 | OTAs | 13.8 | 13.3 | 15.2 |
-| bias | 11.2 | 13.0 | 12.0 |
+| bias | 11.1 | 12.8 | 11.8 |
 | discriminator | 3.4 | 3.0 | 4.0 |
 | rest of the testbench (references, trim pins) | 1.6 | 1.5 | 1.9 |
 
 The bias share comes mostly from the constant-gm core, which reaches
 shaper_out through the discriminator's large input pair behind the 100 kOhm
-output resistor. It rose from 10.0 to 13.0 e- at ss_cold with the reset
-hold, which returned the sink line's filter to vdd through PMOS capacitors.
-Which device in the bias carries the rise was not traced.
+output resistor. At ss_cold it rose from 10.0 to 13.0 e- with the reset
+hold, which returned the sink line's filter to vdd through PMOS capacitors,
+and it reads 12.8 e- in the run above. Which device in the bias carries the
+rise was not traced.
 
 The threshold testbench refers a threshold 0.1 V above vbl to the input with
 the gain of the chosen code, takes the baseline against vbl from an operating
@@ -223,29 +224,32 @@ of ENC at 0.4 pA. Both are plotted in the datasheet.
 
 `make crossings` runs each block's shortest testbench (loops, pulse,
 testpulse, threshold, startup) once at the four crossings and the two
-split-supply crossings, on the extracted core. The four were last run on
-2026-12-22 on the circuit before the supply split and every row is met
-there, with vcsa - anode at 0.18 to 0.25 V at the end of each start-up. The
-two split-supply crossings were run on the split circuit with `signoff sim
-benches/crossings.toml BENCH --corner ff_hot_split,ss_cold_split` (pulse,
-testpulse and threshold on commit 6596856, loops and startup on the circuit
-of 50c94ef), and every row is met there too:
+split-supply crossings, on the extracted core, and threshold_dac at ff,
+1.98 V, 0 C with the passives low, where the DAC's current is highest.
+pulse, testpulse and threshold were last run at the four crossings on
+2026-12-22 on the circuit before the supply split, and at the two
+split-supply crossings on commit 6596856. loops and startup were run at all
+six on commit 35726e1 (`signoff sim benches/crossings.toml loops startup
+--corner ...`), which gives the table's phase margins and start-up times.
+Every row is met at every crossing:
 
 | Crossing | Code | Peaking (us) | Test gain error (%) | Lowest vcsa (V) | INT1, INT2 PM (deg) | Baseline start-up (us) | Hysteresis (mV) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 70 C | 1 | 1.054 | 0.23 | 0.67 | 85.7, 86.7 | 93.7 | 2.66 |
-| ff, 1.62 V, 70 C | 0 | 1.040 | 1.29 | 0.67 | 85.0, 87.1 | 86.7 | 2.75 |
-| ff, 1.98 V, 70 C, res and cap high | 0 | 1.278 | 0.78 | 1.08 | 89.8, 88.4 | 94.0 | 2.68 |
-| ss, 1.62 V, 0 C, res and cap low | 3 | 0.923 | 0.08 | 0.50 | 82.3, 86.7 | 102.3 | 2.49 |
-| ff, 70 C, vdda 1.62 V, vddd 1.98 V | 0 | 1.039 | 1.29 | 0.67 | 85.0, 87.2 | 86.7 | 2.75 |
-| ss, 0 C, vdda 1.98 V, vddd 1.62 V | 1 | 1.017 | 0.04 | 0.91 | 86.8, 88.1 | 107.7 | 2.38 |
+| ss, 1.62 V, 70 C | 1 | 1.054 | 0.23 | 0.67 | 85.6, 86.7 | 94.2 | 2.66 |
+| ff, 1.62 V, 70 C | 0 | 1.040 | 1.29 | 0.67 | 85.0, 87.1 | 87.4 | 2.75 |
+| ff, 1.98 V, 70 C, res and cap high | 0 | 1.278 | 0.78 | 1.08 | 89.8, 88.4 | 95.5 | 2.68 |
+| ss, 1.62 V, 0 C, res and cap low | 3 | 0.923 | 0.08 | 0.50 | 82.3, 86.7 | 102.7 | 2.49 |
+| ff, 70 C, vdda 1.62 V, vddd 1.98 V | 0 | 1.039 | 1.29 | 0.67 | 85.0, 87.2 | 87.4 | 2.75 |
+| ss, 0 C, vdda 1.98 V, vddd 1.62 V | 1 | 1.017 | 0.04 | 0.91 | 86.8, 88.1 | 108.1 | 2.38 |
 
-At the split crossings the cluster's amplifiers keep 59.7 to 60.6 degrees
-(trim buffer) and 69.6 to 76.4 degrees (vthl and vthh), and the threshold
-lines settle in 97.7 and 103.7 us from a dead start. These crossings were not
-run again after the vref branch of the bias block was doubled (commit
-e283cf3). The cluster's flood was, at the two split-supply crossings
-(Cluster).
+The start-up times count from the start of a 10 us supply ramp, and vcsa -
+anode ends at 0.18 to 0.27 V. In the same runs the cluster's amplifiers keep
+58.6 to 60.9 degrees (trim buffer), 71.8 to 81.8 (vthl) and 68.0 to 77.8
+(vthh), with the fixture's pixel loads at thr 100, and the threshold lines
+settle in 90.2 to 109.2 us. At ff, 1.98 V, 0 C threshold_dac puts thr 255
+0.15 steps off the line through thr 0 and 128, with an INL of 0.34 mV and
+a DNL of 0.23 LSB (commit e19f4e8). The cluster's flood was run at the two
+split-supply crossings (Cluster).
 
 The slow-passive crossing first peaked at 1.3016 us, which shortened the
 shaper's resistors by 3 %, the test pulse first read 5 to 8 % high until
@@ -353,8 +357,12 @@ the reference current, and binary-weighted sinks of that current run through
 one unit in the vthl amplifier's feedback, whose other input sits at
 vbl_ref. The vthh amplifier adds 88 units of current through 84/88 of a unit
 on top of vthl. The step and the span are therefore resistor ratios times a
-fixed fraction of vdda: 1.01 mV and 85.4 mV at tt (1.8 V), 0.89 and
-75.6 mV at ss_cold (1.62 V), and 1.13 and 94.7 mV at ff_hot (1.98 V). vbl_ref
+fixed fraction of vdda: 1.01 mV and 86.7 mV at tt (1.8 V), 0.89 and
+76.6 mV at ss_cold (1.62 V), and 1.13 and 96.6 mV at ff_hot (1.98 V). The
+vthl amplifier's output stage sources a fixed 20 uA from the bias line and
+sinks the rest. At thr 255 the line drives 211 units into its feedback
+unit, up to 13.5 uA at ff, 1.98 V, 0 C with the passives low, where the
+DAC's current is highest, and the sink still keeps 6.4 uA there. vbl_ref
 is four of the pixel's vref branches in parallel, fed from the reference
 mirror, so it sits where the pixels' baselines sit on average. iref_mirror
 copies the cluster's one iref into sixteen cascoded PMOS sources of 1 uA and
@@ -373,35 +381,42 @@ every trim's is mid-code (32), so no pixel fires before it is configured;
 those values belong to the cluster's sequencer, and the testbenches of this
 stage drive the bits through 1 kOhm from the tester.
 
-The results come from the same CI run as the channel's (commit 51940bd), on
+The results come from the same CI run as the channel's (commit 35726e1), on
 the schematic with the channel's core extracted where a channel is in the
-deck. The pixel_threshold testbench pulls shaper_out slowly through the
-comparator's trip with a current from the tester, at trim codes 32, 0 and 63,
+deck. The threshold_dac testbench loads the lines with sixteen pixel_trim
+cells at code 0, where no ladder current passes from vthh into vthl, and
+counts through the 256 codes in one transient, 4 us a code, because an
+operating point of that deck takes seconds. The testbenches of the loops,
+the start-up and pixel_threshold load the lines with the fixture's
+pixel_load, a 100 kOhm string a pixel. The pixel_threshold testbench pulls
+shaper_out slowly through the comparator's trip with a current from the
+tester, at trim codes 32, 0 and 63,
 so the threshold includes the comparator's own offset. Its spread is taken
 against the lines' own setting, because the lines' offset is common to a
 cluster and thr takes it out.
 
 | Figure | Testbench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Trim DNL, 64 codes | trim_dac.dnl_lsb | at most 0.5 LSB | 0.096 | 0.088 | 0.110 |
+| Trim DNL, 64 codes | trim_dac.dnl_lsb | at most 0.5 LSB | 0.096 | 0.087 | 0.110 |
 | Trim steps the wrong way | trim_dac.nonmonotonic | 0 | 0 | 0 | 0 |
 | Trim buffer output impedance to 2 MHz, worst code | trim_dac.zout_ohm | at most 500 Ohm | 312 | 360 | 269 |
-| Trim current, ladder and buffer | trim_dac.supply_ua | at most 6 uA | 4.00 | 3.44 | 5.01 |
+| Trim current, ladder and buffer | trim_dac.supply_ua | at most 6 uA | 4.00 | 3.44 | 5.06 |
 | Trim output move for 1 uA in and out | trim_dac.load_shift_mv | printed | 0.30 | 0.36 | 0.24 |
 | Trim buffer phase margin | loops.trim_pm_deg | at least 50 deg | 60.3 | 61.0 | 58.8 |
-| Threshold DAC step | threshold_dac.step_mv | printed | 1.012 | 0.892 | 1.131 |
-| Threshold DAC DNL, 256 codes | threshold_dac.dnl_lsb | printed (stretch 0.5 LSB) | 0.17 | 0.08 | 0.25 |
-| Threshold DAC INL | threshold_dac.inl_mv | printed (stretch 1 mV) | 0.17 | 0.09 | 0.28 |
-| Line span, vthh - vthl | threshold_dac.span_mv | printed | 85.4 | 75.6 | 94.7 |
-| Threshold at thr 0 against vbl_ref - span/2 | threshold_dac.zero_mv | printed | -0.87 | -1.72 | -0.13 |
-| vthl, vthh impedance at 2 MHz | threshold_dac.vthl_zout_ohm, vthh_zout_ohm | printed | 1384, 1127 | 1412, 1168 | 1381, 1153 |
-| Periphery current, sixteen copies included | threshold_dac.periphery_ua | at most 130 uA | 105.1 | 99.8 | 111.3 |
+| Threshold DAC step | threshold_dac.step_mv | printed | 1.011 | 0.892 | 1.129 |
+| Threshold DAC DNL, 256 codes | threshold_dac.dnl_lsb | printed (stretch 0.5 LSB) | 0.16 | 0.07 | 0.24 |
+| Threshold DAC INL | threshold_dac.inl_mv | printed (stretch 1 mV) | 0.20 | 0.10 | 0.36 |
+| thr 255 against the line through thr 0 and 128 | threshold_dac.top_error_lsb | at most 1 LSB | 0.06 | 0.07 | 0.15 |
+| Line span, vthh - vthl | threshold_dac.span_mv | printed | 86.7 | 76.6 | 96.6 |
+| Threshold at thr 0 against vbl_ref - span/2 | threshold_dac.zero_mv | printed | -0.49 | -1.30 | 0.37 |
+| vthl, vthh impedance at 2 MHz | threshold_dac.vthl_zout_ohm, vthh_zout_ohm | printed | 1566, 1846 | 1496, 1958 | 1692, 1859 |
+| Periphery current, sixteen copies included | threshold_dac.periphery_ua | at most 130 uA | 100.9 | 97.9 | 103.9 |
 | Reference copies, worst error | threshold_dac.copy_error_pct | printed | 0.26 | 0.70 | 0.13 |
-| Reference amplifier, vthl and vthh phase margins | loops.dacr_pm_deg, vthl_pm_deg, vthh_pm_deg | at least 50 deg | 88.9, 72.3, 72.3 | 88.9, 75.1, 75.2 | 89.1, 69.0, 68.5 |
-| vthl and vthh settled after a dead start | startup.threshold_settle_us | at most 200 us | 100.3 | 118.6 | 83.2 |
+| Reference amplifier, vthl and vthh phase margins | loops.dacr_pm_deg, vthl_pm_deg, vthh_pm_deg | at least 50 deg | 88.9, 77.1, 73.3 | 88.9, 80.3, 76.1 | 89.1, 73.5, 69.8 |
+| vthl and vthh settled after a dead start, 10 us supply ramp | startup.threshold_settle_us | at most 200 us | 100.1 | 118.1 | 83.1 |
 | Pixel's trim step, codes 0 to 63 | pixel_threshold.step_mv | at most 1.5 mV | 1.333 | 1.179 | 1.481 |
 | Pixel's trim span | pixel_threshold.span_mv | printed | 84.0 | 74.3 | 93.3 |
-| Spread to trim, 30 samples at tt | pixel_threshold.spread_mv, spread_e | at most 10.4 mV rms (stretch 890 e-) | 8.13 mV, 695 e- | | |
+| Spread to trim, 30 samples at tt | pixel_threshold.spread_mv, spread_e | at most 10.4 mV rms (stretch 890 e-) | 8.13 mV, 696 e- | | |
 
 Every row is met. The spread's limit is a quarter of the pixel's half-span
 at tt, and with the vref branch doubled the span now covers 5.2 sigma each
@@ -489,48 +504,53 @@ electrons use the gain measured in the same run at code 1, which is 10.4
 uV/e- at ss_cold and 13.1 at ff_hot (11.7 and 11.1 at those corners' own
 codes), so they are the electrons of code 1.
 
-The figures come from the CI run of commit 51940bd, on the schematic with
+The figures come from the CI run of commit 35726e1, on the schematic with
 the extracted core (signoff labels them "met on the schematic"). The
 mismatch samples are fixed seeds at tt.
 
 | Figure | Testbench figure | Limit | tt | ss_cold | ff_hot | 3 samples at tt |
 |---|---|---|---|---|---|---|
-| Threshold spread before trim | cluster_trim.untrimmed_e | printed | 0.47 | 0.44 | 0.35 | 408, 826, 606 |
-| Threshold spread after trim | cluster_trim.trimmed_e | at most 50 e- rms | 0.50 | 0.54 | 0.34 | 32.0, 34.2, 30.0 |
-| Recheck at 0 C, 70 C | cluster_trim.recheck_cold_e, recheck_hot_e | printed | 0.50, 0.49 | 0.56, 0.63 | 0.38, 0.34 | 34.2, 40.5; 34.3, 41.8; 32.4, 45.6 |
-| Recheck, worst of 0 and 70 C | cluster_trim.recheck_e | at most 50 e- rms | 0.50 | 0.63 | 0.38 | 40.5, 41.8, 45.6 |
+| Threshold spread before trim | cluster_trim.untrimmed_e | printed | 0.47 | 0.60 | 0.34 | 408, 827, 603 |
+| Threshold spread after trim | cluster_trim.trimmed_e | at most 50 e- rms | 0.47 | 0.60 | 0.34 | 34.0, 35.1, 30.1 |
+| Recheck at 0 C, 70 C | cluster_trim.recheck_cold_e, recheck_hot_e | printed | 0.44, 0.50 | 3.59, 0.60 | 0.34, 0.38 | 36.2, 38.7; 35.1, 43.7; 32.2, 44.9 |
+| Recheck, worst of 0 and 70 C | cluster_trim.recheck_e | at most 50 e- rms | 0.50 | 3.59 | 0.38 | 38.7, 43.7, 44.9 |
 | Pixels outside the span | cluster_trim.outside_span | printed | 0 | 0 | 0 | 0, 0, 0 |
 | Quiet pixel's largest excursion in the flood | cluster_flood.quiet_e | at most 60 e- | 4.8 | 7.0 | 3.0 | |
 | False hits at 1,000 e- | cluster_flood.false_hits | 0 | 0 | 0 | 0 | |
-| Largest move of vthl or vthh | cluster_flood.line_mv | at most 0.2 mV | 0.023 | 0.021 | 0.028 | |
-| Quiet pixel's vth move | cluster_flood.vth_quiet_mv | printed | 0.021 | 0.013 | 0.026 | |
-| Analog ground against the board | cluster_flood.vssa_mv | printed | 0.14 | 0.11 | 0.08 | |
+| Largest move of vthl or vthh | cluster_flood.line_mv | at most 0.2 mV | 0.024 | 0.021 | 0.028 | |
+| Quiet pixel's vth move | cluster_flood.vth_quiet_mv | printed | 0.022 | 0.015 | 0.026 | |
+| Analog ground against the board | cluster_flood.vssa_mv | printed | 0.18 | 0.08 | 0.06 | |
 | Hits against injections, 16 pixels | cluster_function.count_error | 0 | 0 | 0 | 0 | |
-| Idle power on vdda | cluster_power.analog_uw | at most 2,600 uW | 2,523 | | | |
+| Idle power on vdda | cluster_power.analog_uw | at most 2,600 uW | 2,540 | | | |
 | Idle power on vddd | cluster_power.logic_uw | printed | 0.007 | | | |
-| vthl, vthh phase margins in the array | cluster_loops.vthl_pm_deg, vthh_pm_deg | at least 50 deg | 67.5, 70.7 | 72.2, 74.3 | 65.5, 69.0 | |
+| vthl, vthh phase margins in the array | cluster_loops.vthl_pm_deg, vthh_pm_deg | at least 50 deg | 77.2, 70.7 | 81.7, 74.4 | 74.9, 68.9 | |
 
 Every row is met. The untrimmed and trimmed figures of a nominal run are
 below 1 e-, because its pixels differ only by their wiring and every code
-is 32. The mismatch samples are the real test: over the three, the codes
-run from 16 to 49, no pixel needs more than the span, and the trimmed
-spread of 30 to 34 e- is mostly the step's rounding (1.33 mV / sqrt(12),
-33 e-). At 70 C the pixels' baselines drift apart from vbl_ref by about
-0.25 mV rms, which brings the spread to 41 to 46 e-.
+is 32. The nominal recheck at 0 C at ss_cold is the exception, at 3.59 e-
+rms (0.56 before the vthl output stage went to 20 uA). Its sixteen levels
+fall into four groups by row, 19.54 to 19.63 mV above the baseline, where
+the trim's own second ramp at the same temperature gave 0.60 e-. A debug
+copy of the testbench, run outside CI, showed the groups, and their cause
+was not traced. The mismatch samples are the real test: over the three,
+the codes run from 19 to 49, no pixel needs more than the span, and the
+trimmed spread of 30 to 35 e- is mostly the step's rounding (1.33 mV /
+sqrt(12), 33 e-). At 70 C the pixels' baselines drift apart from vbl_ref
+by about 0.25 mV rms, which brings the spread to 39 to 45 e-.
 
 Outside CI, `make crossings` runs cluster_flood at the two split-supply
 crossings on the same cells (`signoff sim benches/crossings.toml
-cluster_flood --corner ff_hot_split,ss_cold_split`, commit e283cf3):
+cluster_flood --corner ff_hot_split,ss_cold_split`, commit 35726e1):
 
 | Figure | ff, vdda 1.62 V, vddd 1.98 V, 70 C | ss, vdda 1.98 V, vddd 1.62 V, 0 C |
 |---|---|---|
 | cluster_flood.quiet_e | 4.6 | 5.2 |
 | cluster_flood.false_hits | 0 | 0 |
 | cluster_flood.line_mv | 0.023 | 0.026 |
-| cluster_flood.vth_quiet_mv | 0.019 | 0.024 |
-| cluster_flood.vssa_mv, vddd_mv | 0.30, 5.6 | 0.18, 2.8 |
+| cluster_flood.vth_quiet_mv | 0.018 | 0.024 |
+| cluster_flood.vssa_mv, vddd_mv | 0.30, 5.4 | 0.14, 3.9 |
 
-Both meet the flood's limits. The logic domain rings by up to 5.6 mV when
+Both meet the flood's limits. The logic domain rings by up to 5.4 mV when
 the fifteen hits switch together, and the trim bits reach the ladders'
 gates only through two inverters on vdda.
 
@@ -550,13 +570,23 @@ gates only through two inverters on vdda.
   each other, which is the worst case for the bounce. Mismatch would spread
   them.
 - thr's zero moves with each cluster's mismatch: the code that put the
-  pixels' mean threshold 20 mV above their baselines was 10 to 32 over the
+  pixels' mean threshold 20 mV above their baselines was 9 to 31 over the
   three samples, about 1,000 e- of spread from cluster to cluster, which a
   tester takes out with thr. At a mean threshold only 4 mV above the
   baselines, two comparators of one sample stayed high (the hysteresis is
   2.7 mV), so the datasheet will need a lowest threshold.
 - Every cluster testbench runs at ptrim code 1 (above).
-- vthl and vthh are 1.1 to 1.4 kOhm at 2 MHz. In the flood they move by
+- pixel_threshold, loops and startup still load the lines with the
+  fixture's pixel_load, whose strings pass about 0.9 uA a pixel from vthh
+  into vthl. That current shortens the span: threshold_dac gave 94.7 mV
+  at ff_hot with pixel_load (commit 51940bd) and 96.6 mV with real
+  pixel_trim cells at code 0, on either vthl output stage, so
+  pixel_threshold's trim step of 1.481 mV at ff_hot is read on lines about
+  2 % short. Scaled to the real span, the step is about 1.51 mV, over the
+  1.5 mV that pixel_threshold_step allows. That estimate comes from the two
+  figures of the CI run, and no testbench measures the step on real loads
+  yet.
+- vthl and vthh are 1.5 to 2.0 kOhm at 2 MHz. In the flood they move by
   under 0.03 mV against vssa at every corner and both split crossings,
   because the pixels' buffers take the comparators' kick.
 - Found in the blocks' design runs (scratch decks, not committed): the trim
@@ -586,7 +616,7 @@ open items stand in signoff/pending, which CI prints.
 | `make test` | Exactly what CI runs: builds the sequencer and the core's GDS, then the Python tests and `signoff run` on signoff/csa_core.toml beside `signoff run` on signoff/channel.toml (at most JOBS runs at once, from the memory), and the pending list |
 | `make layout` | build/layout/csa_core.gds from layout/csa_core.tcl (Magic, about 1 s) |
 | `make layout-plot` | doc/figures/csa_core_layout.png from the GDS (KLayout's Python module) |
-| `make crossings` | Outside CI: each block's shortest testbench at the six crossings, and cluster_flood at the two split-supply ones, on the extracted core |
+| `make crossings` | Outside CI: each block's shortest testbench at the six crossings, cluster_flood at the two split-supply ones and threshold_dac at ff, 1.98 V, 0 C, on the extracted core |
 | `make seq-flow` | The sequencer through the stock OpenROAD flow on sky130hd in build/seq_flow, then its route violations and its setup and hold slack at the slow and fast corners |
 | `make datasheet-runs` | Outside CI: the supply, recovery, pulse and linearity testbenches, and the noise testbench from 0.4 to 20 pA, at tt, ss_cold and ff_hot on the extracted core, into build/datasheet |
 | `make figures` | doc/figures/pulse_corners.png, linearity_corners.png, enc_leakage.png, scurve.png and line_122kev.png from the runs of `make datasheet-runs`, `make linewidth` and `make scurve` |
