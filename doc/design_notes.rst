@@ -572,7 +572,7 @@ vthl out of current at the top codes
   7.1 uA at ff_hot (operating points of a scratch deck under signoff's
   start-up file), and the top code lies 0.06 to 0.15 steps off the line
   at the three corners and at that crossing (``signoff sim`` of
-  threshold_dac, schematic). The periphery takes 9.5 uA more. With the
+  threshold_dac, schematic). The periphery takes 9.6 uA more at tt. With the
   sink at its lowest current, a copy of cluster_loops at thr 255 kept vthl
   62.0 to 66.6 degrees of margin at tt, ff_hot and ff, 1.98 V, 0 C.
 
