@@ -6,16 +6,20 @@ from icefield import measure
 from icefield.measure import MeasurementError
 
 
+def _code_pairs(codes, levels):
+    codes, levels = measure._pairs(codes, levels, "codes and levels")
+    if not np.array_equal(codes, np.arange(codes.size)):
+        raise MeasurementError(f"codes must run 0, 1, 2 ... without a gap, not {codes[:4].tolist()} ...")
+    return codes, levels
+
+
 def transfer(codes, levels):
     """DNL, INL and wrong-way steps of a DAC whose output must rise with its code.
 
     The LSB is the end-point slope, so a transfer that falls from its first
     code to its last is an error and never a small figure.
     """
-    codes, levels = measure._pairs(codes, levels, "codes and levels")
-    if not np.array_equal(codes, np.arange(codes.size)):
-        raise MeasurementError(f"codes must run 0, 1, 2 ... without a gap, not {codes[:4].tolist()} ...")
-
+    codes, levels = _code_pairs(codes, levels)
     lsb = (levels[-1] - levels[0]) / (codes.size - 1)
     if not lsb > 0:
         raise MeasurementError(f"the output falls or stays from code 0 to code {codes.size - 1}")
@@ -36,9 +40,9 @@ def top_error(codes, levels, middle=128):
     The top codes ask the most current of a DAC's output stage, so a stage that
     runs out of current bends the transfer there first.
     """
-    codes, levels = measure._pairs(codes, levels, "codes and levels")
-    if not np.array_equal(codes, np.arange(codes.size)) or not 0 < middle < codes.size - 1:
-        raise MeasurementError(f"codes must run 0, 1, 2 ... past code {middle} without a gap")
+    codes, levels = _code_pairs(codes, levels)
+    if not 0 < middle < codes.size - 1:
+        raise MeasurementError(f"codes must run past code {middle}")
     lsb = (levels[middle] - levels[0]) / middle
     if not lsb > 0:
         raise MeasurementError(f"the output falls or stays from code 0 to code {middle}")
@@ -61,10 +65,11 @@ def threshold_figures(codes, low, high, reference):
     low, high, reference = (np.asarray(values, dtype=float) for values in (low, high, reference))
     if not low.shape == high.shape == reference.shape:
         raise MeasurementError("vthl, vthh and vbl_ref must have one level a code")
-    top = top_error(codes, low - reference)
-    if not low[-1] - reference[-1] > low[0] - reference[0]:
+    above = low - reference
+    top = top_error(codes, above)
+    if not above[-1] > above[0]:
         raise MeasurementError(f"vthl falls from code 0 to the top code, which lies {top:.1f} steps off the line through codes 0 and 128")
-    result = transfer(codes, low - reference)
+    result = transfer(codes, above)
     span = high - low
     if not np.all(span > 0):
         raise MeasurementError("vthh is not above vthl at every code")
